@@ -1,0 +1,14 @@
+* supply, bench reference current and 10 MHz clock of the transient benches
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Vclk clk_source 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
+Rclk clk_source clk 50
+xstage vdd 0 iref clk vinp vinn outp outn alp_stage
+
+* nominal levels, so the switched-capacitor CMFB starts where it settles
+.ic v(outp)={vcmo_nominal} v(outn)={vcmo_nominal} v(xstage.xp)={vcmi_nominal} v(xstage.xn)={vcmi_nominal}
+.ic v(xstage.vcmfb)={vbcm_nominal} v(xstage.xcmfb.csp_top)={vbcm_nominal} v(xstage.xcmfb.csn_top)={vbcm_nominal}
+.ic v(xstage.xsc.c2p_left)={vcmi_nominal} v(xstage.xsc.c2n_left)={vcmi_nominal}
+.ic v(xstage.xsc.c2p_right)={vcmo_nominal} v(xstage.xsc.c2n_right)={vcmo_nominal}
+.ic v(xstage.xsc.c3p_left)={vcmi_nominal} v(xstage.xsc.c3n_left)={vcmi_nominal}
+.option method=gear reltol=1e-4

@@ -1,0 +1,23 @@
+* the stage's blocks with the clock held, series probes at the OTA inputs and vcmfb pin
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Vclk clk 0 dc {clock_level}
+Vsp sensor_p 0 dc {vdd/2}
+Vsn sensor_n 0 dc {vdd/2}
+Rsp sensor_p vinp 200
+Rsn sensor_n vinn 200
+
+xbias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd 0 alp_clkgen
+xsc vinp vinn xp xn outp outn vcmi vcmo p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd 0 alp_sc
+Vprobep gate_inp xn dc 0 ac {probe_dm/2}
+Vproben gate_inn xp dc 0 ac {-probe_dm/2}
+xota gate_inp gate_inn outp outn vcmfb_ota vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
+Vprobecm vcmfb_ota vcmfb dc 0 ac {probe_cm}
+xcmfb outp outn vcmo vbcm vcmfb p1 p1b p2 p2b vdd 0 alp_cmfb
+
+* DC fixtures, open at ac: x held at vcmi, vcmfb by an ideal common-mode servo
+Lxp xp vcmi 1e12
+Lxn xn vcmi 1e12
+Bservo servo 0 v = v(vbcm) + 20*((v(outp) + v(outn))/2 - v(vcmo))
+Lservo servo vcmfb 1e12

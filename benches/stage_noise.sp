@@ -1,0 +1,14 @@
+stage_noise: stage held in p2 by a DC clock, floating x held at vcmi and vcmfb by an ideal common-mode servo, both through 1e12 H inductors; .noise of the differential output, 10 kHz to 10 GHz
+.include stage_frozen.inc
+.include ../spice/alp_cmfb.spice
+.include ../spice/alp_sc.spice
+.param clock_level={vdd} probe_dm=0 probe_cm=0
+
+.control
+set num_threads=1
+noise v(outp,outn) vsp dec 20 10k 10g
+setplot noise2
+let noise_uvrms = onoise_total*1e6
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

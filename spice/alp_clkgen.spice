@@ -1,0 +1,130 @@
+* alp_clkgen: non-overlapping phases p1, p1e, p2, p2e and the p0 pulse from one clock
+
+* gates, junction areas from the kit formula
+.subckt alp_clk_inv in out vdd vss wn=0.5u wp=1u l=0.13u ng=1
+XMn out in vss vss sg13_lv_nmos w={wn} l={l} ng={ng}
++ as={wn/ng*(0.34u+(ng-1)*0.19u)} ad={wn/ng*(0.34u+(ng-1)*0.19u)}
++ ps={2*(wn/ng*((ng-1)/2+1)+0.34u+(ng-1)*0.19u)} pd={2*(wn/ng*((ng-1)/2+1)+0.34u+(ng-1)*0.19u)}
+XMp out in vdd vdd sg13_lv_pmos w={wp} l={l} ng={ng}
++ as={wp/ng*(0.34u+(ng-1)*0.19u)} ad={wp/ng*(0.34u+(ng-1)*0.19u)}
++ ps={2*(wp/ng*((ng-1)/2+1)+0.34u+(ng-1)*0.19u)} pd={2*(wp/ng*((ng-1)/2+1)+0.34u+(ng-1)*0.19u)}
+.ends alp_clk_inv
+
+.subckt alp_clk_nand2 in1 in2 out vdd vss wn=1u wp=1u
+XMn1 out in1 mid vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMn2 mid in2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMp1 out in1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMp2 out in2 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends alp_clk_nand2
+
+.subckt alp_clk_nand3 in1 in2 in3 out vdd vss wn=1.5u wp=1u
+XMn1 out in1 mid1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMn2 mid1 in2 mid2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMn3 mid2 in3 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMp1 out in1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMp2 out in2 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMp3 out in3 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends alp_clk_nand3
+
+.subckt alp_clk_nor2 in1 in2 out vdd vss wn=0.5u wp=2u
+XMn1 out in1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMn2 out in2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMp1 mid in1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMp2 out in2 mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends alp_clk_nor2
+
+.subckt alp_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd vss
+
+* input buffer
+Xin1 clk ckn vdd vss alp_clk_inv wn=1u wp=2u
+Xin2 ckn ck vdd vss alp_clk_inv wn=1u wp=2u
+
+* p1 enable, waits for p2 and p0 to be off
+Xen1 ckn p2done p0done en1b vdd vss alp_clk_nand3
+Xen1i en1b en1 vdd vss alp_clk_inv wn=0.7u wp=1.4u
+
+* p1 falls a late delay after p1e, rises with it
+Xlate1a en1 late1a vdd vss alp_clk_inv l=0.8u
+Xlate1b late1a en1d vdd vss alp_clk_inv l=0.8u
+Xlat1 en1 en1d lat1b vdd vss alp_clk_nor2 wn=1u wp=4u
+Xlat1i lat1b lat1 vdd vss alp_clk_inv wn=1u wp=2u
+Xe1 en1 lat1 e1b vdd vss alp_clk_nand2
+Xe1i e1b e1 vdd vss alp_clk_inv
+
+* p1 drivers, 0.7 pF of NMOS gates and 0.8 pF of PMOS gates
+Xp1a lat1 p1pre vdd vss alp_clk_inv wn=1.5u wp=3u
+Xp1 p1pre p1 vdd vss alp_clk_inv wn=6u wp=12u ng=3
+Xp1ba lat1b p1bpre vdd vss alp_clk_inv wn=1.5u wp=3u
+Xp1b p1bpre p1b vdd vss alp_clk_inv wn=6u wp=12u ng=3
+
+* p1e drivers, two reference switches
+Xp1ea e1 p1epre vdd vss alp_clk_inv
+Xp1e p1epre p1e vdd vss alp_clk_inv wn=1.5u wp=3u
+Xp1eba e1b p1ebpre vdd vss alp_clk_inv
+Xp1eb p1ebpre p1eb vdd vss alp_clk_inv wn=1.5u wp=3u
+
+* p1 off detect, rise delayed by the gap, fall immediate
+Xq1b p1b q1b vdd vss alp_clk_inv
+Xoff1 p1 q1b off1 vdd vss alp_clk_nor2
+Xgap1a off1 gap1a vdd vss alp_clk_inv l=0.8u
+Xgap1b gap1a off1d vdd vss alp_clk_inv l=0.8u
+Xdone1 off1 off1d p1doneb vdd vss alp_clk_nand2
+Xdone1i p1doneb p1done vdd vss alp_clk_inv
+
+* p0 pulse, from p1 off to the end of the pulse delay
+Xs ck p1done sb vdd vss alp_clk_nand2
+Xsi sb s vdd vss alp_clk_inv
+Xpulsea s pulsea vdd vss alp_clk_inv l=1u
+Xpulseb pulsea pulseb vdd vss alp_clk_inv l=1u
+Xpulsec pulseb sdb vdd vss alp_clk_inv l=1u
+Xsdi sdb sd vdd vss alp_clk_inv
+Xp0n s sdb p0nb vdd vss alp_clk_nand2
+Xp0ni p0nb p0n vdd vss alp_clk_inv
+
+* p0 drivers, one loop switch
+Xp0a p0n p0pre vdd vss alp_clk_inv wn=0.7u wp=1.4u
+Xp0 p0pre p0 vdd vss alp_clk_inv wn=3u wp=6u ng=2
+Xp0ba p0nb p0bpre vdd vss alp_clk_inv wn=0.7u wp=1.4u
+Xp0b p0bpre p0b vdd vss alp_clk_inv wn=3u wp=6u ng=2
+
+* p0 off detect
+Xq0b p0b q0b vdd vss alp_clk_inv
+Xoff0 p0 q0b off0 vdd vss alp_clk_nor2
+Xgap0a off0 gap0a vdd vss alp_clk_inv l=0.8u
+Xgap0b gap0a off0d vdd vss alp_clk_inv l=0.8u
+Xdone0 off0 off0d p0doneb vdd vss alp_clk_nand2
+Xdone0i p0doneb p0done vdd vss alp_clk_inv
+
+* p2 enable, waits for the pulse delay and for p0 to be off
+Xen2 ck sd p0done en2b vdd vss alp_clk_nand3
+Xen2i en2b en2 vdd vss alp_clk_inv wn=0.7u wp=1.4u
+
+* p2 falls a late delay after p2e, rises with it
+Xlate2a en2 late2a vdd vss alp_clk_inv l=0.8u
+Xlate2b late2a en2d vdd vss alp_clk_inv l=0.8u
+Xlat2 en2 en2d lat2b vdd vss alp_clk_nor2 wn=1u wp=4u
+Xlat2i lat2b lat2 vdd vss alp_clk_inv wn=1u wp=2u
+Xe2 en2 lat2 e2b vdd vss alp_clk_nand2
+Xe2i e2b e2 vdd vss alp_clk_inv
+
+* p2 drivers, 1.0 pF of NMOS gates and 1.2 pF of PMOS gates
+Xp2a lat2 p2pre vdd vss alp_clk_inv wn=2u wp=4u
+Xp2 p2pre p2 vdd vss alp_clk_inv wn=8u wp=16u ng=4
+Xp2ba lat2b p2bpre vdd vss alp_clk_inv wn=2u wp=4u
+Xp2b p2bpre p2b vdd vss alp_clk_inv wn=8u wp=16u ng=4
+
+* p2e drivers, two reference switches
+Xp2ea e2 p2epre vdd vss alp_clk_inv
+Xp2e p2epre p2e vdd vss alp_clk_inv wn=1.5u wp=3u
+Xp2eba e2b p2ebpre vdd vss alp_clk_inv
+Xp2eb p2ebpre p2eb vdd vss alp_clk_inv wn=1.5u wp=3u
+
+* p2 off detect
+Xq2b p2b q2b vdd vss alp_clk_inv
+Xoff2 p2 q2b off2 vdd vss alp_clk_nor2
+Xgap2a off2 gap2a vdd vss alp_clk_inv l=0.8u
+Xgap2b gap2a off2d vdd vss alp_clk_inv l=0.8u
+Xdone2 off2 off2d p2doneb vdd vss alp_clk_nand2
+Xdone2i p2doneb p2done vdd vss alp_clk_inv
+
+.ends alp_clkgen
