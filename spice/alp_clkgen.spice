@@ -1,6 +1,8 @@
 * alp_clkgen: non-overlapping phases p1, p1e, p2, p2e and the p0 pulse from one clock
+* The operating point fails at slow_cold from a cold start, so decks give the phase nets an .ic
+* (p1 on, everything else off, clk low), which opens the feedback loops for the solver.
 
-* gates, junction areas from the kit formula
+* gates, PMOS twice NMOS for balanced edges, junction areas from the kit formula
 .subckt alp_clk_inv in out vdd vss wn=0.5u wp=1u l=0.13u ng=1
 XMn out in vss vss sg13_lv_nmos w={wn} l={l} ng={ng}
 + as={wn/ng*(0.34u+(ng-1)*0.19u)} ad={wn/ng*(0.34u+(ng-1)*0.19u)}
@@ -35,7 +37,7 @@ XMp2 out in2 mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u
 
 .subckt alp_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd vss
 
-* input buffer
+* input buffer, 2x minimum for the 0.5 ns bench edge
 Xin1 clk ckn vdd vss alp_clk_inv wn=1u wp=2u
 Xin2 ckn ck vdd vss alp_clk_inv wn=1u wp=2u
 
@@ -43,7 +45,7 @@ Xin2 ckn ck vdd vss alp_clk_inv wn=1u wp=2u
 Xen1 ckn p2done p0done en1b vdd vss alp_clk_nand3
 Xen1i en1b en1 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
-* p1 falls a late delay after p1e, rises with it
+* p1 falls about 0.5 ns after p1e, set by two L 0.8 um stages
 Xlate1a en1 late1a vdd vss alp_clk_inv l=0.8u
 Xlate1b late1a en1d vdd vss alp_clk_inv l=0.8u
 Xlat1 en1 en1d lat1b vdd vss alp_clk_nor2 wn=1u wp=4u
@@ -51,7 +53,7 @@ Xlat1i lat1b lat1 vdd vss alp_clk_inv wn=1u wp=2u
 Xe1 en1 lat1 e1b vdd vss alp_clk_nand2
 Xe1i e1b e1 vdd vss alp_clk_inv
 
-* p1 drivers, 0.7 pF of NMOS gates and 0.8 pF of PMOS gates
+* p1 drivers, fanout 4 into 48 um2 of NMOS and 55 um2 of PMOS switch gate
 Xp1a lat1 p1pre vdd vss alp_clk_inv wn=1.5u wp=3u
 Xp1 p1pre p1 vdd vss alp_clk_inv wn=6u wp=12u ng=3
 Xp1ba lat1b p1bpre vdd vss alp_clk_inv wn=1.5u wp=3u
@@ -63,7 +65,9 @@ Xp1e p1epre p1e vdd vss alp_clk_inv wn=1.5u wp=3u
 Xp1eba e1b p1ebpre vdd vss alp_clk_inv
 Xp1eb p1ebpre p1eb vdd vss alp_clk_inv wn=1.5u wp=3u
 
-* p1 off detect, rise delayed by the gap, fall immediate
+* p1 off detect, minimum gates
+* The done signal rises one gap delay after both p1 gates are off and falls at once, so the next
+* phase waits for a full gap but a late phase never sees a stale done.
 Xq1b p1b q1b vdd vss alp_clk_inv
 Xoff1 p1 q1b off1 vdd vss alp_clk_nor2
 Xgap1a off1 gap1a vdd vss alp_clk_inv l=0.8u
@@ -71,7 +75,7 @@ Xgap1b gap1a off1d vdd vss alp_clk_inv l=0.8u
 Xdone1 off1 off1d p1doneb vdd vss alp_clk_nand2
 Xdone1i p1doneb p1done vdd vss alp_clk_inv
 
-* p0 pulse, from p1 off to the end of the pulse delay
+* p0 pulse, three L 1 um stages set its width near 1.3 ns
 Xs ck p1done sb vdd vss alp_clk_nand2
 Xsi sb s vdd vss alp_clk_inv
 Xpulsea s pulsea vdd vss alp_clk_inv l=1u
@@ -87,7 +91,7 @@ Xp0 p0pre p0 vdd vss alp_clk_inv wn=3u wp=6u ng=2
 Xp0ba p0nb p0bpre vdd vss alp_clk_inv wn=0.7u wp=1.4u
 Xp0b p0bpre p0b vdd vss alp_clk_inv wn=3u wp=6u ng=2
 
-* p0 off detect
+* p0 off detect, as for p1
 Xq0b p0b q0b vdd vss alp_clk_inv
 Xoff0 p0 q0b off0 vdd vss alp_clk_nor2
 Xgap0a off0 gap0a vdd vss alp_clk_inv l=0.8u
@@ -99,7 +103,7 @@ Xdone0i p0doneb p0done vdd vss alp_clk_inv
 Xen2 ck sd p0done en2b vdd vss alp_clk_nand3
 Xen2i en2b en2 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
-* p2 falls a late delay after p2e, rises with it
+* p2 falls about 0.5 ns after p2e, as on p1
 Xlate2a en2 late2a vdd vss alp_clk_inv l=0.8u
 Xlate2b late2a en2d vdd vss alp_clk_inv l=0.8u
 Xlat2 en2 en2d lat2b vdd vss alp_clk_nor2 wn=1u wp=4u
@@ -107,7 +111,7 @@ Xlat2i lat2b lat2 vdd vss alp_clk_inv wn=1u wp=2u
 Xe2 en2 lat2 e2b vdd vss alp_clk_nand2
 Xe2i e2b e2 vdd vss alp_clk_inv
 
-* p2 drivers, 1.0 pF of NMOS gates and 1.2 pF of PMOS gates
+* p2 drivers, fanout 4 into 77 um2 of NMOS and 87 um2 of PMOS switch gate, 0.2 ns edges
 Xp2a lat2 p2pre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2 p2pre p2 vdd vss alp_clk_inv wn=8u wp=16u ng=4
 Xp2ba lat2b p2bpre vdd vss alp_clk_inv wn=2u wp=4u
@@ -119,7 +123,7 @@ Xp2e p2epre p2e vdd vss alp_clk_inv wn=1.5u wp=3u
 Xp2eba e2b p2ebpre vdd vss alp_clk_inv
 Xp2eb p2ebpre p2eb vdd vss alp_clk_inv wn=1.5u wp=3u
 
-* p2 off detect
+* p2 off detect, as for p1
 Xq2b p2b q2b vdd vss alp_clk_inv
 Xoff2 p2 q2b off2 vdd vss alp_clk_nor2
 Xgap2a off2 gap2a vdd vss alp_clk_inv l=0.8u

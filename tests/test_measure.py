@@ -1,0 +1,828 @@
+"""Tests of benches/measure.py on synthetic waveforms with known figures."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure
+
+VDD = 1.2
+NS = 1e-9
+TICK = 10e-12
+PERIOD = 100 * NS
+RAMP = 0.5 * NS
+DRIFT = 10 * NS
+STEP_COLUMNS = ("time", "vod", "vid", "p2", "p1e", "idd", "xcm", "fold1", "fold2")
+
+
+# Time grid and clocks
+
+def grid(stop, knots=(), seed=7):
+    """Non-uniform time points on a 10 ps raster, with every signal corner on the grid."""
+    rng = np.random.default_rng(seed)
+    ticks = round(stop / TICK)
+    points = np.cumsum(rng.integers(3, 18, ticks // 3 + 2))
+    knots = np.round(np.asarray(knots, dtype=float) / TICK).astype(np.int64)
+    points = np.union1d(points[points < ticks], knots[(knots > 0) & (knots < ticks)])
+    return np.concatenate(([0], points, [ticks])) * TICK
+
+
+def pulses(time, edges, ramp=RAMP):
+    wave = np.zeros_like(time)
+    for on, off in edges:
+        wave += VDD * (np.clip((time - on) / ramp, 0, 1) - np.clip((time - off) / ramp, 0, 1))
+    return wave
+
+
+def rise(n):
+    return n * PERIOD + 50.25 * NS
+
+
+def fall(n):
+    return n * PERIOD + 98.25 * NS
+
+
+def held(n):
+    return rise(n + 1) - 0.5 * NS
+
+
+def stage_knots(periods):
+    corners = (1, 1.5, 47, 47.5, 48, 49, 50, 50.25, 50.5, 70.25, 97.5, 97.55, 97.6, 97.75, 97.9, 98, 98.25, 98.5,
+               108.25, 149.75)
+    return [n * PERIOD + corner * NS for n in range(periods) for corner in corners]
+
+
+def stage_record(periods, tail=1.75 * NS, knots=(), skip_p1e=()):
+    time = grid(fall(periods - 1) + tail, stage_knots(periods) + list(knots))
+    clock = {
+        "p1e": pulses(time, [(n * PERIOD + 1 * NS, n * PERIOD + 47 * NS) for n in range(periods) if n not in skip_p1e]),
+        "p2": pulses(time, [(n * PERIOD + 50 * NS, n * PERIOD + 98 * NS) for n in range(periods)]),
+        "p2e": pulses(time, [(n * PERIOD + 50 * NS, n * PERIOD + 97.5 * NS) for n in range(periods)]),
+    }
+    return time, clock
+
+
+# Stage signals
+
+def input_steps(time, values):
+    """Differential input that holds values[n] over the p1e edge of period n and moves right after it."""
+    wave = np.full_like(time, values[0])
+    for n in range(1, len(values)):
+        change = (n - 1) * PERIOD + 48 * NS
+        wave += (values[n] - values[n - 1]) * np.clip((time - change) / NS, 0, 1)
+    return wave
+
+
+def held_output(time, settled, held_values, kick=0.0, start=0.0):
+    """Piecewise-linear output: settled late in p2, a kick after p2e falls, held_values late in p1."""
+    points = [(0.0, start)]
+    previous = start
+    for n, (during, after) in enumerate(zip(settled, held_values)):
+        base = n * PERIOD
+        points += [(rise(n), previous), (rise(n) + 20 * NS, during), (base + 97.6 * NS, during),
+                   (base + 97.9 * NS, during + kick), (fall(n), during + kick), (fall(n) + DRIFT, after)]
+        previous = after
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def exponential(tau):
+    return lambda elapsed, start, target: target + (start - target) * np.exp(-elapsed / tau)
+
+
+def ramp(slope):
+    def shape(elapsed, start, target):
+        return start + np.sign(target - start) * np.minimum(slope * elapsed, abs(target - start))
+    return shape
+
+
+def step_output(time, targets, shapes, drifts=None, start=-0.3):
+    drifts = drifts or [0.0] * len(targets)
+    vod = np.full_like(time, start)
+    value = start
+    for n, (target, shape, drift) in enumerate(zip(targets, shapes, drifts)):
+        settling = (time >= rise(n)) & (time < fall(n))
+        vod[settling] = shape(time[settling] - rise(n), value, target)
+        end = shape(fall(n) - rise(n), value, target)
+        holding = time >= fall(n)
+        vod[holding] = end + drift * np.clip((time[holding] - fall(n)) / DRIFT, 0, 1)
+        value = end + drift
+    return vod
+
+
+def dips(time, events, level=0.7):
+    """Fold node that drops by depth within duration after each start, then recovers."""
+    wave = np.full_like(time, level)
+    for start, depth, duration in events:
+        wave -= np.interp(time, [start, start + duration, start + 25 * NS, start + 35 * NS], [0, depth, depth, 0])
+    return wave
+
+
+def dip_knots(events):
+    return [start + offset for start, _, duration in events for offset in (0, duration, 25 * NS, 35 * NS)]
+
+
+def expected_settle(start, target, tau):
+    tail = np.exp(-(fall(0) - 0.5 * NS - rise(0)) / tau)
+    final = target + (start - target) * tail
+    return -tau * np.log(tail + 1e-3 * abs(final) / abs(start - target))
+
+
+def expected_exponential_slew(start, target, tau):
+    tail = np.exp(-(fall(0) - 0.5 * NS - rise(0)) / tau)
+    t20, t80 = (-tau * np.log(1 - fraction * (1 - tail)) for fraction in (0.2, 0.8))
+    return 0.6 * abs(target - start) * (1 - tail) / (t80 - t20) * 1e-6
+
+
+# Files and command line
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_cli(bench, folder=None, vdd="1.2"):
+    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    result = subprocess.run([sys.executable, "benches/measure.py", bench], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+
+
+# Settling and slew
+
+@pytest.mark.parametrize("rising_tau, falling_tau", [(4 * NS, 2 * NS), (2 * NS, 4 * NS)])
+def test_settle_takes_slower_edge(rising_tau, falling_tau):
+    targets = [0.5, -0.3, 0.5, -0.3, 0.5, -0.3]
+    taus = [rising_tau if target > 0 else falling_tau for target in targets]
+    time, clock = stage_record(len(targets))
+    vod = step_output(time, targets, [exponential(tau) for tau in taus])
+
+    starts = np.interp([rise(n) for n in range(len(targets))], time, vod)
+    expected = max(expected_settle(start, target, tau) for start, target, tau in zip(starts, targets, taus))
+    assert measure.settle_ns(time, vod, clock["p2"], VDD) == pytest.approx(expected / NS, rel=1e-3)
+
+
+@pytest.mark.parametrize("glitch_edges, expected", [((0, 2), 36.75), ((1, 3), 36.85)], ids=["rising", "falling"])
+def test_settle_counts_last_exit_from_band(glitch_edges, expected):
+    targets = [0.5, -0.3, 0.5, -0.3]
+    knots = [rise(n) + offset * NS for n in glitch_edges for offset in (35, 36, 37)]
+    time, clock = stage_record(len(targets), knots=knots)
+    vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
+
+    # A 2 mV glitch away from the final value leaves the band and comes back on its 1 ns tail
+    for n in glitch_edges:
+        height = 2e-3 if targets[n] > 0 else -2e-3
+        vod += np.interp(time, [rise(n) + 35 * NS, rise(n) + 36 * NS, rise(n) + 37 * NS], [0, height, 0])
+    assert measure.settle_ns(time, vod, clock["p2"], VDD) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("rising_slope, falling_slope", [(200e6, 300e6), (300e6, 200e6)])
+def test_slew_takes_slower_edge(rising_slope, falling_slope):
+    targets = [0.5, -0.3, 0.5, -0.3, 0.1, 0.5]
+    shapes = [ramp(rising_slope if target > 0 else falling_slope) for target in targets]
+
+    # A 0.4 V step is no step edge and its slow ramp must not count
+    shapes[4] = ramp(20e6)
+    time, clock = stage_record(len(targets))
+    vod = step_output(time, targets, shapes)
+    assert measure.slew_vus(time, vod, clock["p2"], VDD) == pytest.approx(200, rel=1e-6)
+
+
+def test_slew_of_exponential_step():
+    targets = [0.5, -0.3, 0.5, -0.3]
+    time, clock = stage_record(len(targets))
+    vod = step_output(time, targets, [exponential(2 * NS), exponential(3 * NS)] * 2)
+    expected = expected_exponential_slew(0.5, -0.3, 3 * NS)
+    assert measure.slew_vus(time, vod, clock["p2"], VDD) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, targets", [(-0.3, [0.5, 0.3, 0.4, 0.2]), (0.5, [-0.3, -0.1, 0.1, -0.2])],
+                         ids=["rising_only", "falling_only"])
+def test_step_edges_need_both_directions(start, targets):
+    time, clock = stage_record(len(targets))
+    vod = step_output(time, targets, [exponential(2 * NS)] * len(targets), start=start)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_ns(time, vod, clock["p2"], VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.slew_vus(time, vod, clock["p2"], VDD)
+
+
+# Held output against the sampled input
+
+ERROR_INPUTS = [0.2, -0.4, 0.4, -0.4, 0.4, 0.1, -0.3, 0.3]
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ([50e-3, 1e-3, 3e-3, -1.5e-3, 0.5e-3, -2e-3, 1e-3, 40e-3], 3.0),
+    ([50e-3, 1e-3, 1.5e-3, -0.5e-3, 2e-3, -3.2e-3, 1e-3, 40e-3], 3.2),
+])
+def test_final_error_takes_worst_counted_sample(errors, worst):
+    time, clock = stage_record(len(ERROR_INPUTS))
+    vid = input_steps(time, ERROR_INPUTS)
+
+    # Late p1 moves the output by 5 mV to catch a reading at the p2 fall
+    held_values = [value + error for value, error in zip(ERROR_INPUTS, errors)]
+    vod = held_output(time, [value - 5e-3 for value in held_values], held_values)
+
+    error, count = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert error == pytest.approx(worst, rel=1e-6)
+    assert count == len(ERROR_INPUTS) - 2
+
+
+@pytest.mark.parametrize("tail, worst, count", [(25 * NS, 40.0, 7), (19 * NS, 3.0, 6)])
+def test_final_error_tail_reading(tail, worst, count):
+    errors = [50e-3, 1e-3, 3e-3, -1.5e-3, 0.5e-3, -2e-3, 1e-3, 40e-3]
+    time, clock = stage_record(len(ERROR_INPUTS), tail=tail)
+    vid = input_steps(time, ERROR_INPUTS)
+    held_values = [value + error for value, error in zip(ERROR_INPUTS, errors)]
+    vod = held_output(time, held_values, held_values)
+
+    error, samples = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert error == pytest.approx(worst, rel=1e-6)
+    assert samples == count
+
+
+def test_final_error_skips_interval_without_sampled_input():
+    errors = [50e-3, 30e-3, 3e-3, -1.5e-3, 0.5e-3, -2e-3, 1e-3, 40e-3]
+    time, clock = stage_record(len(ERROR_INPUTS), skip_p1e=(0, 1))
+    vid = input_steps(time, ERROR_INPUTS)
+    held_values = [value + error for value, error in zip(ERROR_INPUTS, errors)]
+    vod = held_output(time, held_values, held_values)
+
+    error, count = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert error == pytest.approx(3.0, rel=1e-6)
+    assert count == len(ERROR_INPUTS) - 3
+
+
+def test_final_error_fails_without_counted_sample():
+    time, clock = stage_record(2)
+    vid = input_steps(time, [0.2, 0.3])
+    vod = held_output(time, [0.2, 0.3], [0.2, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+
+
+# Supply current, common mode and clamp
+
+def supply_current(time):
+    return 0.8e-3 + 0.4e-3 * time / time[-1] + 0.3e-3 * np.sin(2 * np.pi * (time - rise(0)) / PERIOD)
+
+
+def test_idd_is_mean_over_last_period():
+    time, clock = stage_record(5)
+    middle = (rise(3) + rise(4)) / 2
+    expected = 0.8 + 0.4 * middle / time[-1]
+    assert measure.idd_ma(time, supply_current(time), clock["p2"], VDD) == pytest.approx(expected, rel=1e-4)
+
+
+def test_idd_fails_on_negative_current_or_single_period():
+    time, clock = stage_record(5)
+    with pytest.raises(measure.MeasureError):
+        measure.idd_ma(time, -supply_current(time), clock["p2"], VDD)
+
+    time, clock = stage_record(1)
+    with pytest.raises(measure.MeasureError):
+        measure.idd_ma(time, supply_current(time), clock["p2"], VDD)
+
+
+def common_mode_points(depths):
+    points = [(0.0, 0.6)]
+    for n, depth in enumerate(depths):
+        level = 0.6 + 1e-3 * n
+        points += [(rise(n) + 5 * NS, level), (rise(n) + 20 * NS, level - depth), (rise(n) + 35 * NS, level),
+                   (fall(n) + 1 * NS, level), (fall(n) + 25 * NS, 0.4), (fall(n) + 45 * NS, level)]
+    return points
+
+
+def test_xcm_at_last_step_edge_and_minimum():
+    targets = [0.5, -0.3, 0.5, -0.3, 0.1, 0.2]
+    depths = [0.03, 0.02, 0.025, 0.04, 0.06, 0.01]
+    points = common_mode_points(depths)
+    time, clock = stage_record(len(targets), knots=[point[0] for point in points])
+    vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
+    xcm = np.interp(time, *zip(*points))
+
+    assert measure.xcm_final_v(time, vod, xcm, clock["p2"], VDD) == pytest.approx(0.603, abs=1e-9)
+    assert measure.xcm_min_v(time, xcm, clock["p2"], VDD) == pytest.approx(0.604 - 0.06, abs=1e-9)
+
+
+CLAMP_SLOW_FOLD2 = {"fold1": (0.03, 1 * NS), "fold2": (0.1, 6 * NS)}
+CLAMP_FAST_FOLD1 = {"fold1": (0.1, 4 * NS), "fold2": (0.05, 10 * NS)}
+CLAMP_NOMINAL = {"fold1": (0.08, 2 * NS), "fold2": (0.02, 2 * NS)}
+
+
+def fold_events(per_edge):
+    events = {"fold1": [], "fold2": []}
+    for n, drops in enumerate(per_edge):
+        for name, (depth, duration) in drops.items():
+            events[name].append((rise(n), depth, duration))
+
+    # A deeper fold1 dip just after the 20 ns window must be ignored
+    events["fold1"].append((rise(2) + 21 * NS, 0.15, 2 * NS))
+    return events
+
+
+@pytest.mark.parametrize("per_edge", [
+    [CLAMP_NOMINAL, CLAMP_FAST_FOLD1, CLAMP_SLOW_FOLD2, CLAMP_NOMINAL],
+    [CLAMP_NOMINAL, CLAMP_SLOW_FOLD2, CLAMP_FAST_FOLD1, CLAMP_NOMINAL],
+])
+def test_clamp_takes_larger_drop_and_slower_edge(per_edge):
+    targets = [0.5, -0.3, 0.5, -0.3]
+    events = fold_events(per_edge)
+    time, clock = stage_record(len(targets), knots=dip_knots(events["fold1"] + events["fold2"]))
+    vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
+    folds = {name: dips(time, items) for name, items in events.items()}
+
+    clamp = measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], VDD)
+    assert clamp == pytest.approx(0.9 * 6, rel=1e-6)
+
+
+def test_clamp_fails_without_drop():
+    targets = [0.5, -0.3, 0.5, -0.3]
+    small = {"fold1": (8e-3, 2 * NS), "fold2": (9e-3, 2 * NS)}
+    events = fold_events([CLAMP_NOMINAL, CLAMP_NOMINAL, small, CLAMP_NOMINAL])
+    time, clock = stage_record(len(targets), knots=dip_knots(events["fold1"] + events["fold2"]))
+    vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
+    folds = {name: dips(time, items) for name, items in events.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], VDD)
+
+
+# Sample sequence with an over-range packet
+
+SEQUENCE_INPUTS = [0.1, 0.2, -0.3, 0.4, -0.4, 0.1, 0.5, 0.2, -0.1, 0.3, -0.2, 0.05, 0.44, 0.15]
+SEQUENCE_ERRORS = [20e-3, 0.5e-3, -1e-3, 1.2e-3, -0.8e-3, 1.5e-3, 0.0, -2.5e-3, 0.3e-3, -0.6e-3, 1e-3, -1.1e-3,
+                   0.9e-3, 30e-3]
+
+
+def sequence_record(inputs, errors):
+    time, clock = stage_record(len(inputs))
+    clipped = [np.sign(value) * 0.42 if abs(value) > 0.45 else value for value in inputs]
+    held_values = [value + error for value, error in zip(clipped, errors)]
+    return time, clock, input_steps(time, inputs), held_output(time, held_values, held_values)
+
+
+@pytest.mark.parametrize("over_range, changes, worst", [
+    (0.5, {}, 2.5),
+    (-0.5, {3: 2.2e-3, 7: -0.4e-3}, 2.2),
+])
+def test_sequence_error_skips_over_range_sample(over_range, changes, worst):
+    inputs = list(SEQUENCE_INPUTS)
+    inputs[6] = over_range
+    errors = [changes.get(n, error) for n, error in enumerate(SEQUENCE_ERRORS)]
+    time, clock, vid, vod = sequence_record(inputs, errors)
+
+    error, counted, over = measure.sequence_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert error == pytest.approx(worst, rel=1e-6)
+    assert counted == 11
+    assert over == 1
+
+
+@pytest.mark.parametrize("changes, periods", [
+    ({6: 0.3}, 14),
+    ({12: 0.5, 6: 0.3}, 14),
+    ({}, 10),
+], ids=["no_over_range", "over_range_last", "too_few_samples"])
+def test_sequence_error_failures(changes, periods):
+    inputs = [changes.get(n, value) for n, value in enumerate(SEQUENCE_INPUTS)][:periods]
+    time, clock, vid, vod = sequence_record(inputs, SEQUENCE_ERRORS[:periods])
+    with pytest.raises(measure.MeasureError):
+        measure.sequence_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+
+
+# Offset
+
+OFFSET_INPUTS = [0.0, 0.1, 0.0, 0.3, 0.0, 0.02, 0.0]
+
+
+def offset_record(offset_p2, offset_held, gain=0.98, inputs=OFFSET_INPUTS):
+    scale = 1 + gain
+    during = [5e-3, 0.9 * 0.1 + scale * offset_p2, scale * 0.3e-3, gain * 0.3 + scale * offset_p2, scale * offset_p2,
+              gain * 0.02, scale * 2e-3]
+    after = [7e-3, 0.9 * 0.1 + scale * offset_held, scale * 0.2e-3, gain * 0.3 + scale * offset_held,
+             scale * offset_held, gain * 0.02, scale * 3e-3]
+    time, clock = stage_record(len(inputs))
+
+    # Charge injection after p2e falls, which reading A must not see
+    vod = held_output(time, during, after, kick=5e-3)
+    return time, clock, input_steps(time, inputs), vod
+
+
+@pytest.mark.parametrize("offset_p2, offset_held, expected", [
+    (0.8e-3, -1.1e-3, -1.1),
+    (-1.3e-3, 0.5e-3, -1.3),
+    (1.3e-3, -0.5e-3, 1.3),
+])
+def test_offset_takes_larger_reading(offset_p2, offset_held, expected):
+    time, clock, vid, vod = offset_record(offset_p2, offset_held)
+    offset, reading_p2, reading_held, gain = measure.offset_figures(
+        time, vod, vid, clock["p2"], clock["p2e"], clock["p1e"], VDD)
+    assert offset == pytest.approx(expected, rel=1e-6)
+    assert reading_p2 == pytest.approx(offset_p2 * 1e3, rel=1e-6)
+    assert reading_held == pytest.approx(offset_held * 1e3, rel=1e-6)
+    assert gain == pytest.approx(0.98, rel=1e-6)
+
+
+@pytest.mark.parametrize("inputs", [
+    [0.0, 0.1, 0.002, 0.3, -0.002, 0.02, 0.0],
+    [0.0, 0.04, 0.0, -0.03, 0.0, 0.02, 0.0],
+], ids=["no_zero_sample", "no_known_sample"])
+def test_offset_failures(inputs):
+    time, clock, vid, vod = offset_record(1e-3, 1e-3, inputs=inputs)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_figures(time, vod, vid, clock["p2"], clock["p2e"], clock["p1e"], VDD)
+
+
+# Start-up
+
+STARTUP_INPUTS = [0.2, -0.2] * 6
+
+
+def startup_record(errors, deviations):
+    time, clock = stage_record(len(STARTUP_INPUTS), knots=[100 * NS, 600 * NS])
+    held_values = [value + error for value, error in zip(STARTUP_INPUTS, errors)]
+    vcmo = 0.6 + 0.01 * time / time[-1]
+    waves = {
+        "vsupply": np.interp(time, [100 * NS, 600 * NS], [0, VDD]),
+        "vod": held_output(time, held_values, held_values),
+        "vid": input_steps(time, STARTUP_INPUTS),
+        "outcm": vcmo + held_output(time, deviations, deviations),
+        "vcmo": vcmo,
+    }
+    return time, clock, waves
+
+
+def startup(time, clock, waves):
+    return measure.startup_us(time, waves["vsupply"], waves["vod"], waves["vid"], waves["outcm"], waves["vcmo"],
+                              clock["p2"], clock["p1e"], VDD)
+
+
+@pytest.mark.parametrize("last_bad", ["output", "common_mode"])
+def test_startup_first_sample_good_for_ever(last_bad):
+    errors = [0.1, 30e-3, -30e-3, 1e-3, 1e-3, -4.5e-3] + [3.5e-3, -3.5e-3] * 3
+    deviations = [0.1, 0, 0, 0, 25e-3, 0] + [15e-3, -15e-3] * 3
+    if last_bad == "common_mode":
+        errors[4], errors[5] = 4.5e-3, 1e-3
+        deviations[4], deviations[5] = 0, -25e-3
+    time, clock, waves = startup_record(errors, deviations)
+    assert startup(time, clock, waves) == pytest.approx((held(6) - 150 * NS) * 1e6, rel=1e-6)
+
+
+def test_startup_fails_when_not_settled_or_no_supply_ramp():
+    errors = [0.1, 30e-3] + [1e-3] * 7 + [5e-3, 1e-3, 1e-3]
+    time, clock, waves = startup_record(errors, [0] * 12)
+    with pytest.raises(measure.MeasureError):
+        startup(time, clock, waves)
+
+    time, clock, waves = startup_record([1e-3] * 12, [0] * 12)
+    waves["vsupply"] = np.full_like(time, VDD)
+    with pytest.raises(measure.MeasureError):
+        startup(time, clock, waves)
+
+
+# Clock generator
+
+CLOCK_START = 2 * NS
+CLOCK_NOMINAL = {
+    "p1": (0.0, 40.0, 0.0, 40.2),
+    "p1e": (0.0, 39.0, 0.0, 39.0),
+    "p0": (41.5, 48.0, 41.6, 48.0),
+    "p2": (49.0, 95.0, 49.0, 95.0),
+    "p2e": (49.0, 94.2, 49.0, 94.2),
+}
+
+
+def clock_timing(periods, changes):
+    """On and off times of each phase and its inverse, in seconds, per period."""
+    timing = {name: [] for name in CLOCK_NOMINAL}
+    for n in range(periods):
+        for name, nominal in CLOCK_NOMINAL.items():
+            base = CLOCK_START + n * PERIOD
+            timing[name].append([base + value * NS for value in changes.get((name, n), nominal)])
+    return timing
+
+
+def clock_record(periods, changes=None):
+    timing = clock_timing(periods, changes or {})
+    knots = [time + offset for edges in timing.values() for edge in edges for time in edge for offset in (0, RAMP)]
+    time = grid(CLOCK_START + periods * PERIOD, knots)
+    phases = {}
+    for name, edges in timing.items():
+        phases[name] = pulses(time, [(on, off) for on, off, _, _ in edges])
+        phases[name + "b"] = VDD - pulses(time, [(on, off) for _, _, on, off in edges])
+    return time, phases
+
+
+def expected_clock(periods, changes):
+    # With 0.5 ns linear edges, 10 % and 90 % of the swing are 0.05 ns and 0.45 ns into an edge
+    timing = clock_timing(periods, changes)
+    conduct = {name: [(min(on, on_b) + 0.05 * NS, max(off, off_b) + 0.45 * NS) for on, off, on_b, off_b in edges]
+               for name, edges in timing.items()}
+    full_end = {name: [min(off, off_b) + 0.05 * NS for _, off, _, off_b in edges] for name, edges in timing.items()}
+    spreads = {
+        "gap_p1_p0_ns": [conduct["p0"][n][0] - conduct["p1"][n][1] for n in range(periods)],
+        "gap_p0_p2_ns": [conduct["p2"][n][0] - conduct["p0"][n][1] for n in range(periods)],
+        "gap_p2_p1_ns": [conduct["p1"][n + 1][0] - conduct["p2"][n][1] for n in range(periods - 1)],
+        "early_p1_ns": [full_end["p1"][n] - conduct["p1e"][n][1] for n in range(periods)],
+        "early_p2_ns": [full_end["p2"][n] - conduct["p2e"][n][1] for n in range(periods)],
+    }
+    figures = {name: min(values) / NS for name, values in spreads.items()}
+    figures["gap_ns"] = min(figures.values())
+    return figures
+
+
+def test_clock_nominal_gaps():
+    time, phases = clock_record(5)
+    figures = measure.clock_figures(time, phases, VDD)
+    expected = {"gap_p1_p0_ns": 0.9, "gap_p0_p2_ns": 0.6, "gap_p2_p1_ns": 4.6, "early_p1_ns": 0.6,
+                "early_p2_ns": 0.4, "gap_ns": 0.4}
+    assert figures == pytest.approx(expected, abs=1e-6)
+    assert expected_clock(5, {}) == pytest.approx(expected, abs=1e-6)
+
+
+CLOCK_CHANGES = {
+    "gap_p1_p0_ns": ("p0", (40.9, 48.0, 41.6, 48.0), 0.3),
+    "gap_p0_p2_ns": ("p2", (49.0, 95.0, 48.6, 95.0), 0.2),
+    "gap_p2_p1_ns": ("p2", (49.0, 95.0, 49.0, 99.7), -0.1),
+    "early_p1_ns": ("p1", (0.0, 40.0, 0.0, 39.6), 0.2),
+    "early_p2_ns": ("p2e", (49.0, 95.3, 49.0, 95.3), -0.7),
+}
+
+
+@pytest.mark.parametrize("period", [1, 3])
+@pytest.mark.parametrize("figure", list(CLOCK_CHANGES))
+def test_clock_smallest_gap(figure, period):
+    phase, timing, value = CLOCK_CHANGES[figure]
+    changes = {(phase, period): timing}
+    time, phases = clock_record(5, changes)
+    figures = measure.clock_figures(time, phases, VDD)
+    assert figures == pytest.approx(expected_clock(5, changes), abs=1e-6)
+    assert figures[figure] == pytest.approx(value, abs=1e-6)
+    assert figures["gap_ns"] == pytest.approx(value, abs=1e-6)
+
+
+def test_clock_needs_two_periods():
+    time, phases = clock_record(2)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_figures(time, phases, VDD)
+
+    time, phases = clock_record(3)
+    assert measure.clock_figures(time, phases, VDD)["gap_ns"] == pytest.approx(0.4, abs=1e-6)
+
+
+# Loop gain
+
+FREQUENCY = np.logspace(3, 10, 281)
+
+
+def loop_gain(gain, poles, frequency=FREQUENCY):
+    value = np.full(frequency.shape, gain, dtype=complex)
+    for pole in poles:
+        value /= 1 + 1j * frequency / pole
+    return value
+
+
+def expected_margin(gain, poles):
+    # |T| = 1 is a polynomial in f squared, here in MHz squared
+    polynomial = np.poly1d([1.0])
+    for pole in poles:
+        polynomial *= np.poly1d([1 / (pole / 1e6) ** 2, 1])
+    roots = (polynomial - gain ** 2).roots
+    crossover = np.sqrt(min(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0)) * 1e6
+    return 180 - sum(np.degrees(np.arctan(crossover / pole)) for pole in poles), crossover
+
+
+@pytest.mark.parametrize("poles", [[1e5, 50e6], [1e5, 200e6], [3e5, 80e6]])
+def test_phase_margin_two_poles(poles):
+    loop = loop_gain(1000, poles)
+    margin, crossover = measure.phase_margin(FREQUENCY, loop.real, loop.imag)
+    expected_pm, expected_fc = expected_margin(1000, poles)
+    assert margin == pytest.approx(expected_pm, abs=0.05)
+    assert crossover == pytest.approx(expected_fc, rel=1e-3)
+
+
+def test_phase_margin_unwraps_past_180_degrees():
+    poles = [1e5, 30e6, 30e6]
+    loop = loop_gain(1000, poles)
+    margin, crossover = measure.phase_margin(FREQUENCY, loop.real, loop.imag)
+    expected_pm, expected_fc = expected_margin(1000, poles)
+    assert expected_pm < 0
+    assert margin == pytest.approx(expected_pm, abs=0.05)
+    assert crossover == pytest.approx(expected_fc, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, stop", [(-1000, 1e10), (0.5, 1e10), (1000, 1e6)],
+                         ids=["wrong_sign", "below_one", "no_crossover"])
+def test_phase_margin_failures(gain, stop):
+    frequency = FREQUENCY[FREQUENCY <= stop]
+    loop = loop_gain(gain, [1e5, 50e6], frequency)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop.real, loop.imag)
+
+
+# Reading files
+
+@pytest.mark.parametrize("case", ["garbled_step.dat", "header_only.dat", "short_row_step.dat", "nan_step.dat",
+                                  "no_header_step.dat"])
+def test_read_rejects_malformed_file(case):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / case, *STEP_COLUMNS)
+
+
+def test_read_rejects_missing_empty_and_unordered(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", "time", "vod")
+
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "empty.dat", "time", "vod")
+
+    write_wrdata(tmp_path / "backwards.dat", {"time": np.array([0, 2e-9, 1e-9]), "vod": np.zeros(3)})
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "backwards.dat", "time", "vod")
+
+
+def test_read_by_column_name(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    write_wrdata(tmp_path / "shuffled.dat", {"vod": 2 * time, "extra": np.ones(5), "time": time})
+    data = measure.read_wrdata(tmp_path / "shuffled.dat", "time", "vod")
+    assert data["time"] == pytest.approx(time)
+    assert data["vod"] == pytest.approx(2 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "shuffled.dat", "time", "vid")
+
+
+# Command line
+
+STEP_TARGETS = [0.5, -0.3, 0.5, -0.3, 0.5, 0.2, 0.4, 0.3]
+STEP_TAUS = [3 * NS, 2 * NS, 3 * NS, 2 * NS, 3 * NS, 2 * NS, 2 * NS, 2 * NS]
+STEP_DRIFTS = [1e-3, -1e-3, 2e-3, 0.5e-3, -1e-3, 0, 1e-3, 0]
+STEP_ERRORS = [20e-3, 1e-3, -2e-3, 1.5e-3, -0.5e-3, 2.5e-3, -1e-3, 30e-3]
+STEP_CLAMPS = [CLAMP_NOMINAL, CLAMP_FAST_FOLD1, CLAMP_SLOW_FOLD2, CLAMP_NOMINAL, CLAMP_FAST_FOLD1]
+STEP_DEPTHS = [0.03, 0.02, 0.025, 0.04, 0.035, 0.06, 0.01, 0.015]
+
+
+def step_columns(drop=None):
+    events = fold_events(STEP_CLAMPS)
+    points = common_mode_points(STEP_DEPTHS)
+    knots = dip_knots(events["fold1"] + events["fold2"]) + [point[0] for point in points]
+    time, clock = stage_record(len(STEP_TARGETS), knots=knots)
+    vod = step_output(time, STEP_TARGETS, [exponential(tau) for tau in STEP_TAUS], STEP_DRIFTS)
+    inputs = [target + drift - error for target, drift, error in zip(STEP_TARGETS, STEP_DRIFTS, STEP_ERRORS)]
+    columns = {
+        "fold2": dips(time, events["fold2"]),
+        "time": time,
+        "vod": vod,
+        "vid": input_steps(time, inputs),
+        "p2": clock["p2"],
+        "p1e": clock["p1e"],
+        "idd": supply_current(time),
+        "xcm": np.interp(time, *zip(*points)),
+        "fold1": dips(time, events["fold1"]),
+    }
+    columns.pop(drop, None)
+    return columns
+
+
+def test_cli_stage_step(tmp_path):
+    columns = step_columns()
+    write_wrdata(tmp_path / "stage_step.dat", columns)
+    result, figures = run_cli("stage_step", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    starts = np.interp([rise(n) for n in range(5)], columns["time"], columns["vod"])
+    settle = max(expected_settle(start, target, tau) for start, target, tau in zip(starts, STEP_TARGETS, STEP_TAUS))
+    slew = min(expected_exponential_slew(start, target, tau)
+               for start, target, tau in zip(starts, STEP_TARGETS, STEP_TAUS))
+    middle = (rise(6) + rise(7)) / 2
+    assert list(figures) == ["settle_ns", "slew_vus", "final_error_mv", "final_samples", "idd_ma", "xcm_v",
+                             "xcm_min_v", "clamp_on_ns"]
+    assert figures["settle_ns"] == pytest.approx(settle / NS, rel=1e-3)
+    assert figures["slew_vus"] == pytest.approx(slew, rel=1e-3)
+    assert figures["final_error_mv"] == pytest.approx(2.5, abs=2e-4)
+    assert figures["final_samples"] == 6
+    assert figures["idd_ma"] == pytest.approx(0.8 + 0.4 * middle / columns["time"][-1], rel=1e-4)
+    assert figures["xcm_v"] == pytest.approx(0.604, abs=1e-6)
+    assert figures["xcm_min_v"] == pytest.approx(0.605 - 0.06, abs=1e-6)
+    assert figures["clamp_on_ns"] == pytest.approx(5.4, rel=1e-4)
+
+
+def test_cli_stage_sequence(tmp_path):
+    time, clock, vid, vod = sequence_record(SEQUENCE_INPUTS, SEQUENCE_ERRORS)
+    write_wrdata(tmp_path / "stage_sequence.dat", {"time": time, "vod": vod, "vid": vid, **clock})
+    result, figures = run_cli("stage_sequence", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"worst_error_mv": 2.5, "samples_counted": 11, "over_range_samples": 1}, rel=1e-5)
+
+
+def test_cli_stage_offset(tmp_path):
+    time, clock, vid, vod = offset_record(0.8e-3, -1.1e-3)
+    write_wrdata(tmp_path / "stage_offset.dat", {"time": time, "vod": vod, "vid": vid, **clock})
+    result, figures = run_cli("stage_offset", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = {"offset_mv": -1.1, "offset_p2_mv": 0.8, "offset_held_mv": -1.1, "gain_g": 0.98}
+    assert figures == pytest.approx(expected, rel=1e-4)
+
+
+def test_cli_stage_startup(tmp_path):
+    errors = [0.1, 30e-3, -30e-3, 1e-3, 1e-3, -4.5e-3] + [3.5e-3, -3.5e-3] * 3
+    deviations = [0.1, 0, 0, 0, 25e-3, 0] + [15e-3, -15e-3] * 3
+    time, clock, waves = startup_record(errors, deviations)
+    write_wrdata(tmp_path / "stage_startup.dat", {"time": time, **waves, "p2": clock["p2"], "p1e": clock["p1e"]})
+
+    # Thresholds follow SIGNOFF_VDD. The supply passes 0.108 V at 145 ns and p2 passes 0.54 V 25 ps early.
+    result, figures = run_cli("stage_startup", tmp_path, vdd="1.08")
+    assert result.returncode == 0, result.stderr
+    assert figures["startup_us"] == pytest.approx((held(6) - 0.025 * NS - 145 * NS) * 1e6, rel=1e-6)
+
+
+def test_cli_clkgen_prints_negative_gap(tmp_path):
+    changes = {("p2", 2): (49.0, 95.0, 49.0, 99.7)}
+    time, phases = clock_record(5, changes)
+    write_wrdata(tmp_path / "clkgen.dat", {"time": time, **phases})
+    result, figures = run_cli("clkgen", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx(expected_clock(5, changes), abs=1e-5)
+    assert figures["gap_p2_p1_ns"] == pytest.approx(-0.1, abs=1e-5)
+
+
+def write_loops(folder, files=("loop_p2.dat", "loop_hold.dat", "loop_cm.dat")):
+    poles = {"loop_p2.dat": [1e5, 200e6], "loop_hold.dat": [3e5, 80e6], "loop_cm.dat": [1e5, 50e6]}
+    for file in files:
+        loop = loop_gain(1000, poles[file])
+        write_wrdata(folder / file, {"frequency": FREQUENCY, "t_re": loop.real, "t_im": loop.imag})
+    return {file: expected_margin(1000, pole_list) for file, pole_list in poles.items()}
+
+
+def test_cli_stage_loop(tmp_path):
+    expected = write_loops(tmp_path)
+    result, figures = run_cli("stage_loop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_deg"] == pytest.approx(expected["loop_p2.dat"][0], abs=0.05)
+    assert figures["pm_hold_deg"] == pytest.approx(expected["loop_hold.dat"][0], abs=0.05)
+    assert figures["cmfb_pm_deg"] == pytest.approx(expected["loop_cm.dat"][0], abs=0.05)
+    assert figures["fc_mhz"] == pytest.approx(expected["loop_p2.dat"][1] / 1e6, rel=1e-3)
+    assert figures["fc_hold_mhz"] == pytest.approx(expected["loop_hold.dat"][1] / 1e6, rel=1e-3)
+    assert figures["fc_cm_mhz"] == pytest.approx(expected["loop_cm.dat"][1] / 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", list(measure.BENCHES))
+def test_cli_fails_on_missing_file(tmp_path, bench):
+    assert_fails(run_cli(bench, tmp_path)[0])
+
+
+def test_cli_fails_on_one_missing_loop_file(tmp_path):
+    write_loops(tmp_path, files=("loop_p2.dat", "loop_hold.dat"))
+    assert_fails(run_cli("stage_loop", tmp_path)[0])
+
+
+@pytest.mark.parametrize("case", ["garbled_step.dat", "header_only.dat", "short_row_step.dat", "nan_step.dat",
+                                  "empty", "missing_column"])
+def test_cli_fails_on_bad_input(tmp_path, case):
+    target = tmp_path / "stage_step.dat"
+    if case == "empty":
+        target.write_text("")
+    elif case == "missing_column":
+        write_wrdata(target, step_columns(drop="fold2"))
+    else:
+        shutil.copy(CASES / case, target)
+    result = run_cli("stage_step", tmp_path)[0]
+    assert_fails(result)
+    assert "stage_step.dat" in result.stderr
+
+
+@pytest.mark.parametrize("folder, vdd", [(None, "1.2"), ("", "1.2"), ("here", None), ("here", "one volt")],
+                         ids=["dir_unset", "dir_empty", "vdd_unset", "vdd_garbled"])
+def test_cli_fails_on_environment(tmp_path, folder, vdd):
+    write_loops(tmp_path)
+    assert_fails(run_cli("stage_loop", tmp_path if folder == "here" else folder, vdd)[0])
+
+
+def test_cli_rejects_unknown_bench(tmp_path):
+    assert_fails(run_cli("stage_noise", tmp_path)[0])
