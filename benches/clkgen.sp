@@ -31,12 +31,8 @@ XC1d mid mid p1 p1b vdd 0 alp_tgate_ref
 XS3a mid mid p1e p1eb vdd 0 alp_tgate_ref
 XS3b mid mid p1e p1eb vdd 0 alp_tgate_ref
 
-* p2: S2, S4 x2, S5 x2, S5o x2, CMFB x4
+* p2: S2, S5o x2, CMFB x4
 XS2 mid mid p2 p2b vdd 0 alp_tgate_loop
-XS4a mid mid p2 p2b vdd 0 alp_tgate_loop
-XS4b mid mid p2 p2b vdd 0 alp_tgate_loop
-XS5a mid mid p2 p2b vdd 0 alp_tgate_loop
-XS5b mid mid p2 p2b vdd 0 alp_tgate_loop
 XS5oa mid mid p2 p2b vdd 0 alp_tgate_loop
 XS5ob mid mid p2 p2b vdd 0 alp_tgate_loop
 XC2a mid mid p2 p2b vdd 0 alp_tgate_ref
@@ -44,11 +40,15 @@ XC2b mid mid p2 p2b vdd 0 alp_tgate_ref
 XC2c mid mid p2 p2b vdd 0 alp_tgate_ref
 XC2d mid mid p2 p2b vdd 0 alp_tgate_ref
 
-* p2e: S8 x2
+* p2e: S4 x2, S5 x2, S8 x2
+XS4a mid mid p2e p2eb vdd 0 alp_tgate_loop
+XS4b mid mid p2e p2eb vdd 0 alp_tgate_loop
+XS5a mid mid p2e p2eb vdd 0 alp_tgate_loop
+XS5b mid mid p2e p2eb vdd 0 alp_tgate_loop
 XS8a mid mid p2e p2eb vdd 0 alp_tgate_ref
 XS8b mid mid p2e p2eb vdd 0 alp_tgate_ref
 
-* p0: S9, loop size
+* p0: S9, loop size, in both gaps
 XS9 mid mid p0 p0b vdd 0 alp_tgate_loop
 
 * phase wiring
@@ -82,58 +82,7 @@ let lo = 0.1*vd
 let hi = 0.9*vd
 let half = 0.5*vd
 
-* clk rise at 125 ns: p1e and p1 end, p0 pulse, p2 starts
-meas tran p1e_end_n when v(p1e)=$&lo fall=1 td=120n
-meas tran p1e_end_p when v(p1eb)=$&hi rise=1 td=120n
-meas tran p1_end_n when v(p1)=$&lo fall=1 td=120n
-meas tran p1_end_p when v(p1b)=$&hi rise=1 td=120n
-meas tran p1_leave_n when v(p1)=$&hi fall=1 td=120n
-meas tran p1_leave_p when v(p1b)=$&lo rise=1 td=120n
-meas tran p0_start_n when v(p0)=$&lo rise=1 td=120n
-meas tran p0_start_p when v(p0b)=$&hi fall=1 td=120n
-meas tran p0_end_n when v(p0)=$&lo fall=1 td=120n
-meas tran p0_end_p when v(p0b)=$&hi rise=1 td=120n
-meas tran p2_start_n when v(p2)=$&lo rise=1 td=120n
-meas tran p2_start_p when v(p2b)=$&hi fall=1 td=120n
-
-* clk fall at 175 ns: p2e and p2 end, p1 starts
-meas tran p2e_end_n when v(p2e)=$&lo fall=1 td=170n
-meas tran p2e_end_p when v(p2eb)=$&hi rise=1 td=170n
-meas tran p2_end_n when v(p2)=$&lo fall=1 td=170n
-meas tran p2_end_p when v(p2b)=$&hi rise=1 td=170n
-meas tran p2_leave_n when v(p2)=$&hi fall=1 td=170n
-meas tran p2_leave_p when v(p2b)=$&lo rise=1 td=170n
-meas tran p1_start_n when v(p1)=$&lo rise=1 td=170n
-meas tran p1_start_p when v(p1b)=$&hi fall=1 td=170n
-
-* a phase conducts while either gate does, and is fully on only while both are
-let p1e_end = (p1e_end_n gt p1e_end_p)*p1e_end_n + (p1e_end_n le p1e_end_p)*p1e_end_p
-let p1_end = (p1_end_n gt p1_end_p)*p1_end_n + (p1_end_n le p1_end_p)*p1_end_p
-let p1_leave = (p1_leave_n lt p1_leave_p)*p1_leave_n + (p1_leave_n ge p1_leave_p)*p1_leave_p
-let p0_start = (p0_start_n lt p0_start_p)*p0_start_n + (p0_start_n ge p0_start_p)*p0_start_p
-let p0_end = (p0_end_n gt p0_end_p)*p0_end_n + (p0_end_n le p0_end_p)*p0_end_p
-let p2_start = (p2_start_n lt p2_start_p)*p2_start_n + (p2_start_n ge p2_start_p)*p2_start_p
-let p2e_end = (p2e_end_n gt p2e_end_p)*p2e_end_n + (p2e_end_n le p2e_end_p)*p2e_end_p
-let p2_end = (p2_end_n gt p2_end_p)*p2_end_n + (p2_end_n le p2_end_p)*p2_end_p
-let p2_leave = (p2_leave_n lt p2_leave_p)*p2_leave_n + (p2_leave_n ge p2_leave_p)*p2_leave_p
-let p1_start = (p1_start_n lt p1_start_p)*p1_start_n + (p1_start_n ge p1_start_p)*p1_start_p
-
-let gap_p1_p0_ns = (p0_start - p1_end)*1e9
-let gap_p0_p2_ns = (p2_start - p0_end)*1e9
-let gap_p2_p1_ns = (p1_start - p2_end)*1e9
-let gap_p1e_p1_ns = (p1_leave - p1e_end)*1e9
-let gap_p2e_p2_ns = (p2_leave - p2e_end)*1e9
-let gap_ns = gap_p1_p0_ns
-let gap_ns = (gap_p0_p2_ns lt gap_ns)*gap_p0_p2_ns + (gap_p0_p2_ns ge gap_ns)*gap_ns
-let gap_ns = (gap_p2_p1_ns lt gap_ns)*gap_p2_p1_ns + (gap_p2_p1_ns ge gap_ns)*gap_ns
-let gap_ns = (gap_p1e_p1_ns lt gap_ns)*gap_p1e_p1_ns + (gap_p1e_p1_ns ge gap_ns)*gap_ns
-let gap_ns = (gap_p2e_p2_ns lt gap_ns)*gap_p2e_p2_ns + (gap_p2e_p2_ns ge gap_ns)*gap_ns
-echo "gap_ns = $&gap_ns"
-echo "gap_p1_p0_ns = $&gap_p1_p0_ns"
-echo "gap_p0_p2_ns = $&gap_p0_p2_ns"
-echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
-echo "gap_p1e_p1_ns = $&gap_p1e_p1_ns"
-echo "gap_p2e_p2_ns = $&gap_p2e_p2_ns"
+* the phase gaps are measured on clkgen.dat by benches/measure.py
 
 * delays from the clk pin at mid-rail to each phase at mid-rail
 meas tran clk_rise when v(clk)=$&half rise=1 td=120n
@@ -142,6 +91,8 @@ meas tran p1e_fall when v(p1e)=$&half fall=1 td=120n
 meas tran p1_fall when v(p1)=$&half fall=1 td=120n
 meas tran p0_rise when v(p0)=$&half rise=1 td=120n
 meas tran p0_fall when v(p0)=$&half fall=1 td=120n
+meas tran p0h_rise when v(p0)=$&half rise=1 td=170n
+meas tran p0h_fall when v(p0)=$&half fall=1 td=170n
 meas tran p2_rise when v(p2)=$&half rise=1 td=120n
 meas tran p2e_rise when v(p2e)=$&half rise=1 td=120n
 meas tran p2e_fall when v(p2e)=$&half fall=1 td=170n
@@ -155,6 +106,8 @@ let delay_clk_p1e_fall_ns = (p1e_fall - clk_rise)*1e9
 let delay_clk_p1_fall_ns = (p1_fall - clk_rise)*1e9
 let delay_clk_p0_rise_ns = (p0_rise - clk_rise)*1e9
 let p0_width_ns = (p0_fall - p0_rise)*1e9
+let delay_clk_p0h_rise_ns = (p0h_rise - clk_fall)*1e9
+let p0h_width_ns = (p0h_fall - p0h_rise)*1e9
 let delay_clk_p2_rise_ns = (p2_rise - clk_rise)*1e9
 let delay_clk_p2e_rise_ns = (p2e_rise - clk_rise)*1e9
 let delay_clk_p2e_fall_ns = (p2e_fall - clk_fall)*1e9
@@ -168,6 +121,8 @@ echo "delay_clk_p1e_fall_ns = $&delay_clk_p1e_fall_ns"
 echo "delay_clk_p1_fall_ns = $&delay_clk_p1_fall_ns"
 echo "delay_clk_p0_rise_ns = $&delay_clk_p0_rise_ns"
 echo "p0_width_ns = $&p0_width_ns"
+echo "delay_clk_p0h_rise_ns = $&delay_clk_p0h_rise_ns"
+echo "p0h_width_ns = $&p0h_width_ns"
 echo "delay_clk_p2_rise_ns = $&delay_clk_p2_rise_ns"
 echo "delay_clk_p2e_rise_ns = $&delay_clk_p2e_rise_ns"
 echo "delay_clk_p2e_fall_ns = $&delay_clk_p2e_fall_ns"

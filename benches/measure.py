@@ -19,7 +19,7 @@ OVER_RANGE = 0.45
 MIN_SEQUENCE_SAMPLES = 10
 ZERO_INPUT = 1e-3
 KNOWN_INPUT = 50e-3
-P2E_LEAD = 0.2e-9
+P2E_LEAD = 0.2e-9  # reading before an early phase falls
 STARTUP_ERROR = 4e-3
 STARTUP_COMMON_MODE = 20e-3
 
@@ -171,9 +171,15 @@ def stage_samples(time, vid, p2, p1e, vdd):
         earlier = sample_times[sample_times < rise]
         sampled_vid = value_at(time, vid, earlier[-1]) if earlier.size else None
 
+        # The held output is read where the next stage samples it, just before p1e falls, since
+        # after p1 opens nothing holds the output
         later = rises[rises > rise]
-        if later.size:
-            held_time = later[0] - HOLD_LEAD
+        next_rise = later[0] if later.size else np.inf
+        ends = sample_times[(sample_times > fall) & (sample_times < next_rise)]
+        if ends.size:
+            held_time = ends[0] - P2E_LEAD
+        elif later.size:
+            held_time = None
         elif time[-1] - fall >= HOLD_TAIL:
             held_time = time[-1] - HOLD_LEAD
         else:
@@ -190,13 +196,18 @@ def held_error(time, vod, sample):
     return abs(value_at(time, vod, sample.held_time) - GAIN * sample.sampled_vid)
 
 
-def step_edges(time, vod, p2, vdd):
+def step_edges(time, vod, p2, p2e, vdd):
+    # A step ends where C3 samples it, just before p2e falls
     _, intervals = p2_intervals(time, p2, vdd)
+    p2e_falls = crossings(time, p2e, vdd / 2, -1)
     edges = []
     for rise, fall in intervals:
-        end = fall - HOLD_LEAD
+        sampled = p2e_falls[(p2e_falls > rise) & (p2e_falls <= fall)]
+        if not sampled.size:
+            raise MeasureError(f"p2e does not fall within the p2 interval at {rise * 1e9:.3f} ns")
+        end = sampled[0] - P2E_LEAD
         if end <= rise:
-            raise MeasureError(f"p2 interval at {rise * 1e9:.3f} ns is shorter than 0.5 ns")
+            raise MeasureError(f"p2e falls within 0.2 ns of the p2 rise at {rise * 1e9:.3f} ns")
         start_value = value_at(time, vod, rise)
         final_value = value_at(time, vod, end)
         if abs(final_value - start_value) >= STEP_MIN:
@@ -223,13 +234,13 @@ def settle_time(time, vod, edge):
     return entry - edge.rise
 
 
-def settle_ns(time, vod, p2, vdd):
-    return max(settle_time(time, vod, edge) for edge in step_edges(time, vod, p2, vdd)) * 1e9
+def settle_ns(time, vod, p2, p2e, vdd):
+    return max(settle_time(time, vod, edge) for edge in step_edges(time, vod, p2, p2e, vdd)) * 1e9
 
 
-def slew_vus(time, vod, p2, vdd):
+def slew_vus(time, vod, p2, p2e, vdd):
     rates = []
-    for edge in step_edges(time, vod, p2, vdd):
+    for edge in step_edges(time, vod, p2, p2e, vdd):
         points, values = window(time, vod, edge.rise, edge.end)
         step = edge.final_value - edge.start_value
         direction = 1 if step > 0 else -1
@@ -260,8 +271,8 @@ def idd_ma(time, idd, p2, vdd):
     return mean * 1e3
 
 
-def xcm_final_v(time, vod, xcm, p2, vdd):
-    edge = step_edges(time, vod, p2, vdd)[-1]
+def xcm_final_v(time, vod, xcm, p2, p2e, vdd):
+    edge = step_edges(time, vod, p2, p2e, vdd)[-1]
     return value_at(time, xcm, edge.end)
 
 
@@ -272,9 +283,9 @@ def xcm_min_v(time, xcm, p2, vdd):
     return min(window(time, xcm, rise, fall)[1].min() for rise, fall in intervals)
 
 
-def clamp_on_ns(time, vod, fold1, fold2, p2, vdd):
+def clamp_on_ns(time, vod, fold1, fold2, p2, p2e, vdd):
     delays = []
-    for edge in step_edges(time, vod, p2, vdd):
+    for edge in step_edges(time, vod, p2, p2e, vdd):
         drops = []
         for fold in (fold1, fold2):
             points, values = window(time, fold, edge.rise, edge.rise + CLAMP_WINDOW)
@@ -397,17 +408,30 @@ def fully_on(time, phase, inverse, vdd):
 
 
 def phase_gaps(time, phases, vdd):
+    # Each span is paired with the next span of each other phase, so p2 and p1 are compared
+    # across a p0 pulse between them; a negative gap is an overlap
+    names = ("p1", "p0", "p2")
     spans = sorted(
         (start, end, name)
-        for name in ("p1", "p0", "p2")
+        for name in names
         for start, end in conducting(time, phases[name], phases[name + "b"], vdd)
     )
-    gaps = {name: [] for name in GAP_NAMES.values()}
+    ordered = {(name, other): [] for name in names for other in names if other != name}
     for k, (start, end, name) in enumerate(spans):
-        following = next(((s, other) for s, _, other in spans[k + 1:] if other != name), None)
-        if following is None or not np.isfinite(end) or not np.isfinite(following[0]):
+        if not np.isfinite(end):
             continue
-        gaps[GAP_NAMES[frozenset((name, following[1]))]].append(following[0] - end)
+        for other in names:
+            following = next((s for s, _, o in spans[k + 1:] if o == other), None)
+            if other != name and following is not None and np.isfinite(following):
+                ordered[(name, other)].append(following - end)
+
+    # Two complete periods give every order that occurs at least twice
+    for (name, other), values in ordered.items():
+        if len(values) == 1:
+            raise MeasureError(f"{name} followed by {other}: 1 occurrence, need two complete periods")
+    gaps = {figure: [] for figure in GAP_NAMES.values()}
+    for (name, other), values in ordered.items():
+        gaps[GAP_NAMES[frozenset((name, other))]].extend(values)
     return gaps
 
 
@@ -470,18 +494,19 @@ def phase_margin(frequency, t_re, t_im):
 # Benches
 
 def bench_stage_step(folder, vdd):
-    data = read_wrdata(folder / "stage_step.dat", "time", "vod", "vid", "p2", "p1e", "idd", "xcm", "fold1", "fold2")
-    time, vod, p2 = data["time"], data["vod"], data["p2"]
+    data = read_wrdata(folder / "stage_step.dat", "time", "vod", "vid", "p2", "p2e", "p1e", "idd", "xcm", "fold1",
+                       "fold2")
+    time, vod, p2, p2e = data["time"], data["vod"], data["p2"], data["p2e"]
     error, count = final_error(time, vod, data["vid"], p2, data["p1e"], vdd)
     return {
-        "settle_ns": settle_ns(time, vod, p2, vdd),
-        "slew_vus": slew_vus(time, vod, p2, vdd),
+        "settle_ns": settle_ns(time, vod, p2, p2e, vdd),
+        "slew_vus": slew_vus(time, vod, p2, p2e, vdd),
         "final_error_mv": error,
         "final_samples": count,
         "idd_ma": idd_ma(time, data["idd"], p2, vdd),
-        "xcm_v": xcm_final_v(time, vod, data["xcm"], p2, vdd),
+        "xcm_v": xcm_final_v(time, vod, data["xcm"], p2, p2e, vdd),
         "xcm_min_v": xcm_min_v(time, data["xcm"], p2, vdd),
-        "clamp_on_ns": clamp_on_ns(time, vod, data["fold1"], data["fold2"], p2, vdd),
+        "clamp_on_ns": clamp_on_ns(time, vod, data["fold1"], data["fold2"], p2, p2e, vdd),
     }
 
 

@@ -6,7 +6,8 @@ Rclk clk_source clk 50
 xstage vdd 0 iref clk vinp vinn outp outn alp_stage
 
 * nominal levels, so the switched-capacitor CMFB starts where it settles
-.param vcmo_nominal={vdd/2} vcmi_nominal=0.55 vbcm_nominal=0.45
+* levels of the tt operating point (ota_open), vcmo is the divider at vdd/2
+.param vcmo_nominal={vdd/2} vcmi_nominal=0.574 vbcm_nominal=0.373
 .ic v(outp)={vcmo_nominal} v(outn)={vcmo_nominal} v(xstage.xp)={vcmi_nominal} v(xstage.xn)={vcmi_nominal}
 .ic v(xstage.vcmfb)={vbcm_nominal} v(xstage.xcmfb.csp_top)={vbcm_nominal} v(xstage.xcmfb.csn_top)={vbcm_nominal}
 .ic v(xstage.xsc.c2p_left)={vcmi_nominal} v(xstage.xsc.c2n_left)={vcmi_nominal}

@@ -1,4 +1,5 @@
-* the stage's blocks with the clock held, series probes at the OTA inputs and vcmfb pin
+* the stage's blocks with the clock held, series voltage probes and shunt current injectors at the OTA
+* inputs and vcmfb pin, on the OTA's side of each break
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Vclk clk 0 dc {clock_level}
@@ -12,8 +13,11 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd 0 alp_clkgen
 xsc vinp vinn xp xn outp outn vcmi vcmo p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd 0 alp_sc
 Vprobep gate_inp xn dc 0 ac {probe_dm/2}
 Vproben gate_inn xp dc 0 ac {-probe_dm/2}
+Iinjp 0 gate_inp dc 0 ac 0
+Iinjn 0 gate_inn dc 0 ac 0
 xota gate_inp gate_inn outp outn vcmfb_ota vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
 Vprobecm vcmfb_ota vcmfb dc 0 ac {probe_cm}
+Iinjcm 0 vcmfb_ota dc 0 ac 0
 xcmfb outp outn vcmo vbcm vcmfb p1 p1b p2 p2b vdd 0 alp_cmfb
 
 * DC fixtures, open at ac: x held at vcmi, vcmfb by an ideal common-mode servo

@@ -1,8 +1,16 @@
-stage_loop: stage held in p2 and in p1 by a DC clock, series probes at the OTA inputs and vcmfb pin, floating x held at vcmi and vcmfb by an ideal common-mode servo, both through 1e12 H inductors
+stage_loop: stage held in p2 and in p1 by a DC clock, loops broken at the OTA inputs and vcmfb pin by voltage and current injection, floating x held at vcmi and vcmfb by an ideal common-mode servo, both through 1e12 H inductors
 .include stage_frozen.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
 .param clock_level={vdd} probe_dm=1 probe_cm=0
+
+* Each loop takes two ac runs at the same break, y on the OTA side and x on the network side:
+*   voltage injection  Tv = -v(x)/v(y)
+*   current injection  Ti = i(into x)/i(into y)
+*   loop gain          T = (Tv Ti - 1)/(Tv + Ti + 2)
+* which holds whatever the impedances on the two sides (Middlebrook's double injection). The
+* vcmfb break needs it: the sink gates load the node harder than the sense capacitors drive it.
+* Runs ac1 to ac6 are p2 differential, p2 common mode and p1 differential, voltage then current.
 
 .control
 set num_threads=1
@@ -11,31 +19,52 @@ set wr_vecnames
 
 * differential loop in p2
 ac dec 40 10k 10g
-let vgate = v(gate_inp) - v(gate_inn)
-let vreturn = v(xn) - v(xp)
-let t_re = real(-vreturn/vgate)
-let t_im = imag(-vreturn/vgate)
+let tv = -(v(xn) - v(xp))/(v(gate_inp) - v(gate_inn))
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=-0.5
+ac dec 40 10k 10g
+let ix = i(vprobep) - i(vproben)
+let ti = ix/(1 - ix)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
 wrdata loop_p2.dat t_re t_im
 
 * common-mode loop in p2
-alter vprobep acmag=0
-alter vproben acmag=0
+alter iinjp acmag=0
+alter iinjn acmag=0
 alter vprobecm acmag=1
 ac dec 40 10k 10g
-let t_re = real(-v(vcmfb)/v(vcmfb_ota))
-let t_im = imag(-v(vcmfb)/v(vcmfb_ota))
+let tv = -v(vcmfb)/v(vcmfb_ota)
+alter vprobecm acmag=0
+alter iinjcm acmag=1
+ac dec 40 10k 10g
+let ix = i(vprobecm)
+let ti = ix/(1 - ix)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
 wrdata loop_cm.dat t_re t_im
 
 * differential loop in p1, feedback through C3
+alter iinjcm acmag=0
 alter vclk dc=0
 alter vprobep acmag=0.5
 alter vproben acmag=-0.5
-alter vprobecm acmag=0
 ac dec 40 10k 10g
-let vgate = v(gate_inp) - v(gate_inn)
-let vreturn = v(xn) - v(xp)
-let t_re = real(-vreturn/vgate)
-let t_im = imag(-vreturn/vgate)
+let tv = -(v(xn) - v(xp))/(v(gate_inp) - v(gate_inn))
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=-0.5
+ac dec 40 10k 10g
+let ix = i(vprobep) - i(vproben)
+let ti = ix/(1 - ix)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
 wrdata loop_hold.dat t_re t_im
 .endc
 .end

@@ -6,7 +6,8 @@ stage_noise: stage held in p2 by a DC clock, floating x held at vcmi and vcmfb b
 
 .control
 set num_threads=1
-noise v(outp,outn) vsp dec 20 10k 10g
+* the input source only names the input-referred figure, which is not used; it must carry an ac value
+noise v(outp,outn) vprobep dec 20 10k 10g
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"

@@ -13,12 +13,13 @@ Rsn sensor_n vinn 200
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vinp) v(vinn) v(xstage.p2) v(xstage.p1e) i(vdd) v(xstage.xp) v(xstage.xn) v(xstage.xota.n1) v(xstage.xota.n2)
+save v(outp) v(outn) v(vinp) v(vinn) v(xstage.p2) v(xstage.p2e) v(xstage.p1e) i(vdd) v(xstage.xp) v(xstage.xn) v(xstage.xota.n1) v(xstage.xota.n2)
 tran 0.1n 445n
 
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)
 let p2 = v(xstage.p2)
+let p2e = v(xstage.p2e)
 let p1e = v(xstage.p1e)
 let idd = -i(vdd)
 let xcm = (v(xstage.xp) + v(xstage.xn))/2
@@ -26,6 +27,6 @@ let fold1 = v(xstage.xota.n1)
 let fold2 = v(xstage.xota.n2)
 set wr_singlescale
 set wr_vecnames
-wrdata stage_step.dat vod vid p2 p1e idd xcm fold1 fold2
+wrdata stage_step.dat vod vid p2 p2e p1e idd xcm fold1 fold2
 .endc
 .end

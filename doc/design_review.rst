@@ -112,10 +112,17 @@ Cases of the second reading
      - Fix
      - Covered by
    * - 12
-     - PENDING
-     - 
-     - 
-     - 
+     - The enhancer's current had to pass through the cascodes M5 to M8,
+       which rest at 50 uA with fixed gates and little Vds at the source. Near
+       the rail they carry about 450 uA, so the peak slew fell well short of
+       the 500 V/us that the budget assumed, and cascodes wide enough for
+       850 uA would load the fold nodes.
+     - breaks slew_rate
+     - The enhancer's mirror drains reach the outputs through their own
+       cascodes M11 to M14, sized for the mirror currents (m Ip and n Ip).
+       M5 to M8 keep their size and carry 220 uA at most.
+     - ota_slew (block bench, tt: 246 V/us in a charge-amplifier loop, peak
+       911 uA in M13); stage_step (slew_vus)
    * - 13
      - The offset row was read before S8, S4 and S5 open at the end of p2.
        Their charge mismatch lands on C3, only 0.25 pF, so the held output
@@ -124,8 +131,9 @@ Cases of the second reading
      - breaks offset at the held output
      - stage_offset also reads the held output late in p1, divides it by
        1 + G, and reports the worse of the two readings as offset_mv.
-     - stage_offset (offset_mv, offset_p2_mv, offset_held_mv); the 30-seed
-       mismatch rows are pending
+     - stage_offset (offset_mv, offset_p2_mv, offset_held_mv). The case holds.
+       At tt the held reading has 3.08 mV of sigma against 1.16 mV before p2e
+       falls, so the row is pending.
    * - 14
      - The model has constant gain, so its THD cannot show the static
        distortion of the OTA or the signal-dependent resistance of S1.
@@ -134,3 +142,41 @@ Cases of the second reading
        signal-dependent resistance of S1 from block runs, and its harmonics
        are checked once against a short coherent tone on the transistors.
      - not built yet; the model and its bench are pending
+
+Changes since the review
+------------------------
+
+The whole-stage runs changed the switch timing and two sizes after the
+review. These changes have not been through an independent review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - S4, S5 and S5o opened together, and S5o's signal-dependent charge
+       reached x through C2. The hold loop moved it onto C3, and the held
+       output lost 9 % of each sample.
+     - breaks function
+     - S4 and S5 open on p2e with S8, and a second p0 pulse clears x in the
+       gap from p2 to p1.
+     - stage_step (final_error_mv), stage_sequence (worst_error_mv)
+   * - 16
+     - The sink gates on vcmfb outweighed the sense capacitors, and x's common
+       mode fed back through the tail, so the common-mode loop gain was below
+       one.
+     - breaks cmfb_phase_margin
+     - Smaller M9b and M10b gates, a longer tail M0 and 300 fF sense
+       capacitors. The loop is measured by double injection.
+     - stage_loop (cmfb_pm_deg)
+   * - 17
+     - Clearing x before the hold makes the held output carry (1 + Cx / C3)
+       Vos more, so the held offset is about 2.8 Vos after dividing by 1 + G.
+     - breaks offset
+     - not fixed yet
+     - stage_offset (offset_mv), pending

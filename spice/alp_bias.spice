@@ -33,7 +33,7 @@ XMN4 x4 vbn vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.34p ad=3.34p ps=21.34u pd=
 XMP6 y6 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u $ 20 uA
 XMP6c vbtail vbpc y6 vdd sg13_lv_pmos w=40u l=0.7u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u $ M5 density
 XMR6 vbtail vcmi t6 vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ M1 density
-XMN6 t6 vbtail vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ M0 / 20
+XMN6 t6 vbtail vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ M0 / 20
 
 * vcmi, pair Vgs plus tail Vdsat plus margin
 XMP7 y7 vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 uA
@@ -46,10 +46,10 @@ XMNv vcmi vcmi vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.
 XMPr nr vbp vdd vdd sg13_lv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ M3 / 5
 XMPrc vbcm vbpc nr vdd sg13_lv_pmos w=20u l=0.7u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u $ M5 / 5
 XMRp nr vcmi tr vss sg13_lv_nmos w=20u l=0.5u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u $ M1 / 5
-XMRt tr vbtail vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u $ M0 / 10, carries what MRp carries
+XMRt tr vbtail vss vss sg13_lv_nmos w=16u l=1u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u $ M0 / 10, carries what MRp carries
 XMNrc vbcm vbnc sr vss sg13_lv_nmos w=8u l=2u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u $ M7 / 5
 XMNra sr vbn vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u $ M9a / 5
-XMNrb sr vbcm vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u $ M9b / 5
+XMNrb sr vbcm vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ M9b / 5
 
 * vcmo at vdd/2
 XR1 vdd vcmo vss rppd w=0.5u l=115u $ about 60 kohm, 10 uA at 1.2 V

@@ -41,8 +41,8 @@ XMp2 out in2 mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u
 Xin1 clk ckn vdd vss alp_clk_inv wn=1u wp=2u
 Xin2 ckn ck vdd vss alp_clk_inv wn=1u wp=2u
 
-* p1 enable, waits for p2 and p0 to be off
-Xen1 ckn p2done p0done en1b vdd vss alp_clk_nand3
+* p1 enable, waits for the second p0 pulse to be over and off
+Xen1 ckn sdh p0done en1b vdd vss alp_clk_nand3
 Xen1i en1b en1 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
 * p1 falls about 0.5 ns after p1e, set by two L 0.8 um stages
@@ -75,15 +75,26 @@ Xgap1b gap1a off1d vdd vss alp_clk_inv l=0.8u
 Xdone1 off1 off1d p1doneb vdd vss alp_clk_nand2
 Xdone1i p1doneb p1done vdd vss alp_clk_inv
 
-* p0 pulse, three L 1 um stages set its width near 1.3 ns
+* p0 pulses, three L 1 um stages set each width near 1.3 ns
+* The first starts once p1 is off and clears x before p2. The second starts once p2 is off
+* and clears x before S7 joins it to C3, so the held output carries only C3's charge and not
+* what S4 and S5 leave on x as they open.
 Xs ck p1done sb vdd vss alp_clk_nand2
 Xsi sb s vdd vss alp_clk_inv
 Xpulsea s pulsea vdd vss alp_clk_inv l=1u
 Xpulseb pulsea pulseb vdd vss alp_clk_inv l=1u
 Xpulsec pulseb sdb vdd vss alp_clk_inv l=1u
 Xsdi sdb sd vdd vss alp_clk_inv
-Xp0n s sdb p0nb vdd vss alp_clk_nand2
-Xp0ni p0nb p0n vdd vss alp_clk_inv
+Xp0s s sdb p0sb vdd vss alp_clk_nand2
+Xsh ckn p2done shb vdd vss alp_clk_nand2
+Xshi shb sh vdd vss alp_clk_inv
+Xpulseha sh pulseha vdd vss alp_clk_inv l=1u
+Xpulsehb pulseha pulsehb vdd vss alp_clk_inv l=1u
+Xpulsehc pulsehb sdhb vdd vss alp_clk_inv l=1u
+Xsdhi sdhb sdh vdd vss alp_clk_inv
+Xp0h sh sdhb p0hb vdd vss alp_clk_nand2
+Xp0n p0sb p0hb p0n vdd vss alp_clk_nand2
+Xp0ni p0n p0nb vdd vss alp_clk_inv
 
 * p0 drivers, one loop switch
 Xp0a p0n p0pre vdd vss alp_clk_inv wn=0.7u wp=1.4u
@@ -111,17 +122,17 @@ Xlat2i lat2b lat2 vdd vss alp_clk_inv wn=1u wp=2u
 Xe2 en2 lat2 e2b vdd vss alp_clk_nand2
 Xe2i e2b e2 vdd vss alp_clk_inv
 
-* p2 drivers, fanout 4 into 77 um2 of NMOS and 87 um2 of PMOS switch gate, 0.2 ns edges
+* p2 drivers, S2, S5o and the CMFB switches, 38 um2 of NMOS and 44 um2 of PMOS switch gate
 Xp2a lat2 p2pre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2 p2pre p2 vdd vss alp_clk_inv wn=8u wp=16u ng=4
 Xp2ba lat2b p2bpre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2b p2bpre p2b vdd vss alp_clk_inv wn=8u wp=16u ng=4
 
-* p2e drivers, two reference switches
-Xp2ea e2 p2epre vdd vss alp_clk_inv
-Xp2e p2epre p2e vdd vss alp_clk_inv wn=1.5u wp=3u
-Xp2eba e2b p2ebpre vdd vss alp_clk_inv
-Xp2eb p2ebpre p2eb vdd vss alp_clk_inv wn=1.5u wp=3u
+* p2e drivers, S4, S5 and S8, 43 um2 of NMOS and 49 um2 of PMOS switch gate, sized as p2
+Xp2ea e2 p2epre vdd vss alp_clk_inv wn=2u wp=4u
+Xp2e p2epre p2e vdd vss alp_clk_inv wn=8u wp=16u ng=4
+Xp2eba e2b p2ebpre vdd vss alp_clk_inv wn=2u wp=4u
+Xp2eb p2ebpre p2eb vdd vss alp_clk_inv wn=8u wp=16u ng=4
 
 * p2 off detect, as for p1
 Xq2b p2b q2b vdd vss alp_clk_inv

@@ -2,11 +2,11 @@
 .subckt alp_cmfb outp outn vcmo vbcm vcmfb p1 p1b p2 p2b vdd vss
 
 * sense capacitors, output to vcmfb
-* 150 fF each, so the sink gates (about 50 fF) attenuate the sensed common mode by only 15 %
-xccp vcmfb outp cap_cmim w=10u l=10u
-xccn vcmfb outn cap_cmim w=10u l=10u
+* 300 fF each, so that with Cs they outweigh the 0.3 pF of sink gates on vcmfb (M9b, M10b)
+xccp vcmfb outp cap_cmim w=14.14u l=14.14u
+xccn vcmfb outn cap_cmim w=14.14u l=14.14u
 
-* refresh capacitors, half of Cc, so the level converges within a few periods
+* refresh capacitors, a quarter of Cc, so the level converges within a few periods
 xcsp csp_top csp_bot cap_cmim w=7.07u l=7.07u
 xcsn csn_top csn_bot cap_cmim w=7.07u l=7.07u
 

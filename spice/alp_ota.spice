@@ -2,7 +2,7 @@
 .subckt alp_ota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd vss
 
 * input pair and tail
-XM0 tail vbtail vss vss sg13_lv_nmos w=80u l=0.5u ng=20 as=15.8p ad=15.8p ps=91.9u pd=91.9u $ 400 uA, Vdsat near 0.15 V
+XM0 tail vbtail vss vss sg13_lv_nmos w=160u l=1u ng=20 as=31.6p ad=31.6p ps=175.9u pd=175.9u $ 400 uA, Vdsat near 0.15 V, L 1 um for the input common-mode rejection the CMFB loop needs
 XM1 n1 inp tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u $ 50 um2 for offset, gm near 3 mS
 XM2 n2 inn tail vss sg13_lv_nmos w=100u l=0.5u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u $ as M1
 
@@ -18,9 +18,9 @@ XM8 outp vbnc s2 vss sg13_lv_nmos w=40u l=2u ng=10 as=8.2p ad=8.2p ps=48.1u pd=4
 
 * sinks, half under vbn and half under vcmfb
 XM9a s1 vbn vss vss sg13_lv_nmos w=20u l=4u ng=10 as=4.1p ad=4.1p ps=26.1u pd=26.1u $ 25 uA, long for output resistance
-XM9b s1 vcmfb vss vss sg13_lv_nmos w=20u l=4u ng=10 as=4.1p ad=4.1p ps=26.1u pd=26.1u $ as M9a
+XM9b s1 vcmfb vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 25 uA, W/L of M9a at a quarter of its gate, which loads the CMFB sense capacitors
 XM10a s2 vbn vss vss sg13_lv_nmos w=20u l=4u ng=10 as=4.1p ad=4.1p ps=26.1u pd=26.1u $ as M9a
-XM10b s2 vcmfb vss vss sg13_lv_nmos w=20u l=4u ng=10 as=4.1p ad=4.1p ps=26.1u pd=26.1u $ as M9a
+XM10b s2 vcmfb vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ as M9b
 
 * enhancer output cascodes
 * The mirror drains reach the outputs only through these, so their

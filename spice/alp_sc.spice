@@ -26,13 +26,15 @@ xs2 c1p_bot c1n_bot p2 p2b vdd vss alp_tgate_loop
 xs3p c1p_top vcmi p1e p1eb vdd vss alp_tgate_ref
 xs3n c1n_top vcmi p1e p1eb vdd vss alp_tgate_ref
 
-* S4 charge transfer
-xs4p c1p_top xp p2 p2b vdd vss alp_tgate_loop
-xs4n c1n_top xn p2 p2b vdd vss alp_tgate_loop
+* S4 charge transfer, S5 feedback, both on x and opened first by p2e
+* x sits at vcmi on both sides, so their charge does not depend on the signal. S5o and S2
+* open later, onto C2 right and C1 bottom, which float until p1 resets them.
+xs4p c1p_top xp p2e p2eb vdd vss alp_tgate_loop
+xs4n c1n_top xn p2e p2eb vdd vss alp_tgate_loop
+xs5p c2p_left xp p2e p2eb vdd vss alp_tgate_loop
+xs5n c2n_left xn p2e p2eb vdd vss alp_tgate_loop
 
-* S5, S5o feedback
-xs5p c2p_left xp p2 p2b vdd vss alp_tgate_loop
-xs5n c2n_left xn p2 p2b vdd vss alp_tgate_loop
+* S5o feedback, output side
 xs5op c2p_right outp p2 p2b vdd vss alp_tgate_loop
 xs5on c2n_right outn p2 p2b vdd vss alp_tgate_loop
 

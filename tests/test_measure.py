@@ -21,7 +21,7 @@ TICK = 10e-12
 PERIOD = 100 * NS
 RAMP = 0.5 * NS
 DRIFT = 10 * NS
-STEP_COLUMNS = ("time", "vod", "vid", "p2", "p1e", "idd", "xcm", "fold1", "fold2")
+STEP_COLUMNS = ("time", "vod", "vid", "p2", "p2e", "p1e", "idd", "xcm", "fold1", "fold2")
 
 
 # Time grid and clocks
@@ -51,8 +51,14 @@ def fall(n):
     return n * PERIOD + 98.25 * NS
 
 
+def sampled(n):
+    # p2e crosses mid-rail at 97.75 ns, and a step is read 0.2 ns before
+    return n * PERIOD + 97.55 * NS
+
+
 def held(n):
-    return rise(n + 1) - 0.5 * NS
+    # p1e of the next period crosses mid-rail at 47.25 ns, and the held output is read 0.2 ns before
+    return (n + 1) * PERIOD + 47.05 * NS
 
 
 def stage_knots(periods):
@@ -132,13 +138,13 @@ def dip_knots(events):
 
 
 def expected_settle(start, target, tau):
-    tail = np.exp(-(fall(0) - 0.5 * NS - rise(0)) / tau)
+    tail = np.exp(-(sampled(0) - rise(0)) / tau)
     final = target + (start - target) * tail
     return -tau * np.log(tail + 1e-3 * abs(final) / abs(start - target))
 
 
 def expected_exponential_slew(start, target, tau):
-    tail = np.exp(-(fall(0) - 0.5 * NS - rise(0)) / tau)
+    tail = np.exp(-(sampled(0) - rise(0)) / tau)
     t20, t80 = (-tau * np.log(1 - fraction * (1 - tail)) for fraction in (0.2, 0.8))
     return 0.6 * abs(target - start) * (1 - tail) / (t80 - t20) * 1e-6
 
@@ -185,7 +191,7 @@ def test_settle_takes_slower_edge(rising_tau, falling_tau):
 
     starts = np.interp([rise(n) for n in range(len(targets))], time, vod)
     expected = max(expected_settle(start, target, tau) for start, target, tau in zip(starts, targets, taus))
-    assert measure.settle_ns(time, vod, clock["p2"], VDD) == pytest.approx(expected / NS, rel=1e-3)
+    assert measure.settle_ns(time, vod, clock["p2"], clock["p2e"], VDD) == pytest.approx(expected / NS, rel=1e-3)
 
 
 @pytest.mark.parametrize("glitch_edges, expected", [((0, 2), 36.75), ((1, 3), 36.85)], ids=["rising", "falling"])
@@ -199,7 +205,7 @@ def test_settle_counts_last_exit_from_band(glitch_edges, expected):
     for n in glitch_edges:
         height = 2e-3 if targets[n] > 0 else -2e-3
         vod += np.interp(time, [rise(n) + 35 * NS, rise(n) + 36 * NS, rise(n) + 37 * NS], [0, height, 0])
-    assert measure.settle_ns(time, vod, clock["p2"], VDD) == pytest.approx(expected, rel=1e-4)
+    assert measure.settle_ns(time, vod, clock["p2"], clock["p2e"], VDD) == pytest.approx(expected, rel=1e-4)
 
 
 @pytest.mark.parametrize("rising_slope, falling_slope", [(200e6, 300e6), (300e6, 200e6)])
@@ -211,7 +217,7 @@ def test_slew_takes_slower_edge(rising_slope, falling_slope):
     shapes[4] = ramp(20e6)
     time, clock = stage_record(len(targets))
     vod = step_output(time, targets, shapes)
-    assert measure.slew_vus(time, vod, clock["p2"], VDD) == pytest.approx(200, rel=1e-6)
+    assert measure.slew_vus(time, vod, clock["p2"], clock["p2e"], VDD) == pytest.approx(200, rel=1e-6)
 
 
 def test_slew_of_exponential_step():
@@ -219,7 +225,7 @@ def test_slew_of_exponential_step():
     time, clock = stage_record(len(targets))
     vod = step_output(time, targets, [exponential(2 * NS), exponential(3 * NS)] * 2)
     expected = expected_exponential_slew(0.5, -0.3, 3 * NS)
-    assert measure.slew_vus(time, vod, clock["p2"], VDD) == pytest.approx(expected, rel=1e-3)
+    assert measure.slew_vus(time, vod, clock["p2"], clock["p2e"], VDD) == pytest.approx(expected, rel=1e-3)
 
 
 @pytest.mark.parametrize("start, targets", [(-0.3, [0.5, 0.3, 0.4, 0.2]), (0.5, [-0.3, -0.1, 0.1, -0.2])],
@@ -228,9 +234,22 @@ def test_step_edges_need_both_directions(start, targets):
     time, clock = stage_record(len(targets))
     vod = step_output(time, targets, [exponential(2 * NS)] * len(targets), start=start)
     with pytest.raises(measure.MeasureError):
-        measure.settle_ns(time, vod, clock["p2"], VDD)
+        measure.settle_ns(time, vod, clock["p2"], clock["p2e"], VDD)
     with pytest.raises(measure.MeasureError):
-        measure.slew_vus(time, vod, clock["p2"], VDD)
+        measure.slew_vus(time, vod, clock["p2"], clock["p2e"], VDD)
+
+
+def test_step_edges_need_p2e_inside_p2():
+    targets = [0.5, -0.3, 0.5, -0.3]
+    time, clock = stage_record(len(targets))
+    vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_ns(time, vod, clock["p2"], np.zeros_like(time), VDD)
+
+    # p2e swapped with p2 falls after p2, so no sampling instant lies inside the interval
+    late = pulses(time, [(n * PERIOD + 50 * NS, n * PERIOD + 98.5 * NS) for n in range(len(targets))])
+    with pytest.raises(measure.MeasureError):
+        measure.slew_vus(time, vod, clock["p2"], late, VDD)
 
 
 # Held output against the sampled input
@@ -266,6 +285,23 @@ def test_final_error_tail_reading(tail, worst, count):
     error, samples = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
     assert error == pytest.approx(worst, rel=1e-6)
     assert samples == count
+
+
+def test_final_error_reads_before_p1_opens():
+    errors = [50e-3, 2e-3, -1e-3, 1.5e-3, 0.5e-3, -3e-3, 1e-3, 40e-3]
+    knots = [n * PERIOD + offset * NS for n in range(len(ERROR_INPUTS)) for offset in (47.5, 49.5)]
+    time, clock = stage_record(len(ERROR_INPUTS), knots=knots)
+    vid = input_steps(time, ERROR_INPUTS)
+    held_values = [value + error for value, error in zip(ERROR_INPUTS, errors)]
+    vod = held_output(time, held_values, held_values)
+
+    # The output drifts by 20 mV in the gap after p1e falls, where no loop holds it
+    for n in range(1, len(ERROR_INPUTS)):
+        vod += np.interp(time, [n * PERIOD + 47.5 * NS, n * PERIOD + 49.5 * NS, n * PERIOD + 50.25 * NS],
+                         [0, 20e-3, 0])
+    error, count = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert error == pytest.approx(3.0, rel=1e-6)
+    assert count == len(ERROR_INPUTS) - 2
 
 
 def test_final_error_skips_interval_without_sampled_input():
@@ -328,7 +364,7 @@ def test_xcm_at_last_step_edge_and_minimum():
     vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
     xcm = np.interp(time, *zip(*points))
 
-    assert measure.xcm_final_v(time, vod, xcm, clock["p2"], VDD) == pytest.approx(0.603, abs=1e-9)
+    assert measure.xcm_final_v(time, vod, xcm, clock["p2"], clock["p2e"], VDD) == pytest.approx(0.603, abs=1e-9)
     assert measure.xcm_min_v(time, xcm, clock["p2"], VDD) == pytest.approx(0.604 - 0.06, abs=1e-9)
 
 
@@ -359,7 +395,7 @@ def test_clamp_takes_larger_drop_and_slower_edge(per_edge):
     vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
     folds = {name: dips(time, items) for name, items in events.items()}
 
-    clamp = measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], VDD)
+    clamp = measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], clock["p2e"], VDD)
     assert clamp == pytest.approx(0.9 * 6, rel=1e-6)
 
 
@@ -371,7 +407,7 @@ def test_clamp_fails_without_drop():
     vod = step_output(time, targets, [exponential(2 * NS)] * len(targets))
     folds = {name: dips(time, items) for name, items in events.items()}
     with pytest.raises(measure.MeasureError):
-        measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], VDD)
+        measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], clock["p2e"], VDD)
 
 
 # Sample sequence with an over-range packet
@@ -518,20 +554,27 @@ CLOCK_NOMINAL = {
 }
 
 
-def clock_timing(periods, changes):
+# A second p0 pulse in the gap from p2 to the next p1, as the stage's clock generator makes
+HOLD_PULSE = (96.0, 98.5, 96.1, 98.5)
+
+
+def clock_timing(periods, changes, hold_pulse=False):
     """On and off times of each phase and its inverse, in seconds, per period."""
-    timing = {name: [] for name in CLOCK_NOMINAL}
+    nominal_timing = dict(CLOCK_NOMINAL, **({"p0h": HOLD_PULSE} if hold_pulse else {}))
+    timing = {name: [] for name in nominal_timing}
     for n in range(periods):
-        for name, nominal in CLOCK_NOMINAL.items():
+        for name, nominal in nominal_timing.items():
             base = CLOCK_START + n * PERIOD
             timing[name].append([base + value * NS for value in changes.get((name, n), nominal)])
     return timing
 
 
-def clock_record(periods, changes=None):
-    timing = clock_timing(periods, changes or {})
+def clock_record(periods, changes=None, hold_pulse=False):
+    timing = clock_timing(periods, changes or {}, hold_pulse)
     knots = [time + offset for edges in timing.values() for edge in edges for time in edge for offset in (0, RAMP)]
     time = grid(CLOCK_START + periods * PERIOD, knots)
+    if hold_pulse:
+        timing["p0"] = sorted(timing["p0"] + timing.pop("p0h"))
     phases = {}
     for name, edges in timing.items():
         phases[name] = pulses(time, [(on, off) for on, off, _, _ in edges])
@@ -585,6 +628,35 @@ def test_clock_smallest_gap(figure, period):
     assert figures == pytest.approx(expected_clock(5, changes), abs=1e-6)
     assert figures[figure] == pytest.approx(value, abs=1e-6)
     assert figures["gap_ns"] == pytest.approx(value, abs=1e-6)
+
+
+def test_clock_two_p0_pulses_nominal():
+    # p2 and p1 are compared across the second pulse: 100.05 - 95.45 ns
+    time, phases = clock_record(5, hold_pulse=True)
+    figures = measure.clock_figures(time, phases, VDD)
+    expected = {"gap_p1_p0_ns": 0.9, "gap_p0_p2_ns": 0.6, "gap_p2_p1_ns": 4.6, "early_p1_ns": 0.6,
+                "early_p2_ns": 0.4, "gap_ns": 0.4}
+    assert figures == pytest.approx(expected, abs=1e-6)
+
+
+HOLD_PULSE_CHANGES = [
+    # the second pulse starts 0.1 ns before p2 stops conducting
+    (("p0h", 2), (95.3, 98.5, 96.1, 98.5), "gap_p0_p2_ns", -0.1),
+    # its inverse releases 0.2 ns after the next p1 starts
+    (("p0h", 2), (96.0, 98.5, 96.1, 99.8), "gap_p1_p0_ns", -0.2),
+    # p1 starts 1 ns early: 0.1 ns after the pulse, 3.6 ns after p2
+    (("p1", 3), (-1.0, 40.0, -1.0, 40.2), "gap_p1_p0_ns", 0.1),
+]
+
+
+@pytest.mark.parametrize("key, timing, figure, value", HOLD_PULSE_CHANGES)
+def test_clock_two_p0_pulses_smallest_gap(key, timing, figure, value):
+    time, phases = clock_record(5, {key: timing}, hold_pulse=True)
+    figures = measure.clock_figures(time, phases, VDD)
+    assert figures[figure] == pytest.approx(value, abs=1e-6)
+    assert figures["gap_ns"] == pytest.approx(value, abs=1e-6)
+    if key[0] == "p1":
+        assert figures["gap_p2_p1_ns"] == pytest.approx(3.6, abs=1e-6)
 
 
 def test_clock_needs_two_periods():
@@ -701,6 +773,7 @@ def step_columns(drop=None):
         "vod": vod,
         "vid": input_steps(time, inputs),
         "p2": clock["p2"],
+        "p2e": clock["p2e"],
         "p1e": clock["p1e"],
         "idd": supply_current(time),
         "xcm": np.interp(time, *zip(*points)),
@@ -756,10 +829,11 @@ def test_cli_stage_startup(tmp_path):
     time, clock, waves = startup_record(errors, deviations)
     write_wrdata(tmp_path / "stage_startup.dat", {"time": time, **waves, "p2": clock["p2"], "p1e": clock["p1e"]})
 
-    # Thresholds follow SIGNOFF_VDD. The supply passes 0.108 V at 145 ns and p2 passes 0.54 V 25 ps early.
+    # Thresholds follow SIGNOFF_VDD. The supply passes 0.108 V at 145 ns and the falling p1e passes 0.54 V
+    # 25 ps late.
     result, figures = run_cli("stage_startup", tmp_path, vdd="1.08")
     assert result.returncode == 0, result.stderr
-    assert figures["startup_us"] == pytest.approx((held(6) - 0.025 * NS - 145 * NS) * 1e6, rel=1e-6)
+    assert figures["startup_us"] == pytest.approx((held(6) + 0.025 * NS - 145 * NS) * 1e6, rel=1e-6)
 
 
 def test_cli_clkgen_prints_negative_gap(tmp_path):
