@@ -121,8 +121,8 @@ Cases of the second reading
      - The enhancer's mirror drains reach the outputs through their own
        cascodes M11 to M14, sized for the mirror currents (m Ip and n Ip).
        M5 to M8 keep their size and carry 220 uA at most.
-     - ota_slew (block bench, tt: 246 V/us in a charge-amplifier loop, peak
-       911 uA in M13); stage_step (slew_vus)
+     - ota_slew (block bench, tt: 243 V/us in a charge-amplifier loop, peak
+       892 uA in M13); stage_step (slew_vus)
    * - 13
      - The offset row was read before S8, S4 and S5 open at the end of p2.
        Their charge mismatch lands on C3, only 0.25 pF, so the held output
