@@ -25,3 +25,8 @@ Lxp xp vcmi 1e12
 Lxn xn vcmi 1e12
 Bservo servo 0 v = v(vbcm) + 20*((v(outp) + v(outn))/2 - v(vcmo))
 Lservo servo vcmfb 1e12
+
+* phase nets at the held clock, which the operating point does not find alone at the cold corners
+.nodeset v(p2)={clock_level} v(p2b)={vdd-clock_level} v(p2e)={clock_level} v(p2eb)={vdd-clock_level}
+.nodeset v(p1)={vdd-clock_level} v(p1b)={clock_level} v(p1e)={vdd-clock_level} v(p1eb)={clock_level}
+.nodeset v(p0)=0 v(p0b)={vdd}

@@ -114,9 +114,9 @@ Xdone0i p0doneb p0done vdd vss alp_clk_inv
 Xen2 ck sd p0done en2b vdd vss alp_clk_nand3
 Xen2i en2b en2 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
-* p2 falls about 0.5 ns after p2e, as on p1
-Xlate2a en2 late2a vdd vss alp_clk_inv l=0.8u
-Xlate2b late2a en2d vdd vss alp_clk_inv l=0.8u
+* p2 falls about 0.6 ns after p2e, L 1 um stages because p2e drives as much gate as p2
+Xlate2a en2 late2a vdd vss alp_clk_inv l=1u
+Xlate2b late2a en2d vdd vss alp_clk_inv l=1u
 Xlat2 en2 en2d lat2b vdd vss alp_clk_nor2 wn=1u wp=4u
 Xlat2i lat2b lat2 vdd vss alp_clk_inv wn=1u wp=2u
 Xe2 en2 lat2 e2b vdd vss alp_clk_nand2
