@@ -95,6 +95,11 @@ is drawn yet, so no figure is extracted. The whole set of corners is run by
 | noise (stretch) | 150 uV max | 129 uV, a .noise estimate of p2 alone | stage_noise |
 | thd (stretch), model_settling | | not built, the model is pending | model |
 
+The offset row takes the worse of two readings of a zero sample, both divided
+by 1 + G: the output just before p2e falls (1.16 mV sigma at 27 C) and the held
+output late in p1 (3.08 mV). Only the second misses the limit, for the reason
+given in `doc/notes/held-offset.md`.
+
 Other figures of the same runs: the x common mode at the end of p2 is 0.564 V,
 the clamp turns on 1.29 ns into a full-scale step, and the enhancer rests at
 0.21 uA. In its own charge-amplifier bench (`ota_slew`), the OTA slews at
@@ -131,8 +136,3 @@ in SIGNOFF OPEN.
 | `tests/` | tests of `measure.py`, with malformed inputs in `tests/cases/` |
 | `doc/design_review.rst` | the review table of the plan |
 | `doc/notes/` | design failures met on the way, with cause and fix |
-
-The offset row takes the worse of two readings of a zero sample, both divided
-by 1 + G: the output just before p2e falls (1.16 mV sigma at 27 C) and the held
-output late in p1 (3.08 mV). Only the second misses the limit, for the reason
-given in `doc/notes/held-offset.md`.
