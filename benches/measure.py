@@ -476,8 +476,11 @@ def phase_margin(frequency, t_re, t_im):
     phase = np.degrees(np.unwrap(np.arctan2(t_im, t_re)))
     if magnitude[0] <= 1:
         raise MeasureError(f"|T| = {magnitude[0]:.6g} at the lowest frequency, need more than 1")
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"phase of T is {phase[0]:.1f} deg at the lowest frequency, so the loop sign is wrong")
+    # Below crossover a negative-feedback loop lags by 0 to 180 degrees, by more than 90 where its
+    # dominant pole lies under the band; a lead means the sign is wrong
+    if not -170 < phase[0] <= 10:
+        raise MeasureError(f"phase of T is {phase[0]:.1f} deg at the lowest frequency, outside -170 to +10 deg, "
+                           "so the loop sign is wrong")
 
     below = np.flatnonzero(magnitude <= 1)
     if not below.size:

@@ -1,4 +1,4 @@
-stage_noise: stage held in p2 by a DC clock, floating x held at vcmi and vcmfb by an ideal common-mode servo, both through 1e12 H inductors; .noise of the differential output, 10 kHz to 10 GHz
+stage_noise: stage held in p2 by phase levels from DC sources at the rails, floating x fed back from its output and vcmfb by an ideal common-mode servo, both through 1e12 H inductors; .noise of the differential output, 10 kHz to 10 GHz
 .include stage_frozen.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice

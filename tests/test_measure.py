@@ -709,6 +709,30 @@ def test_phase_margin_unwraps_past_180_degrees():
     assert crossover == pytest.approx(expected_fc, rel=1e-3)
 
 
+def test_phase_margin_poles_below_band():
+    # Poles at 100 Hz and 2 kHz with a zero at 20 kHz: T lags by about 108 deg at the band's start
+    # and crosses over near 5 MHz like an integrator, with the 60 MHz pole setting the margin
+    def lag(frequency):
+        return 5e5 * (1 + 1j * frequency / 20e3) / (
+            (1 + 1j * frequency / 100) * (1 + 1j * frequency / 2e3) * (1 + 1j * frequency / 60e6))
+
+    loop = lag(FREQUENCY)
+    low, high = 1e6, 1e8
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if abs(lag(middle)) > 1 else (low, middle)
+    expected_pm = 180 + np.degrees(np.angle(lag(low)))
+    assert np.degrees(np.angle(loop[0])) < -100
+
+    margin, crossover = measure.phase_margin(FREQUENCY, loop.real, loop.imag)
+    assert margin == pytest.approx(expected_pm, abs=0.05)
+    assert crossover == pytest.approx(low, rel=1e-3)
+
+    # The same loop with the wrong sign leads by about 72 deg
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, -loop.real, -loop.imag)
+
+
 @pytest.mark.parametrize("gain, stop", [(-1000, 1e10), (0.5, 1e10), (1000, 1e6)],
                          ids=["wrong_sign", "below_one", "no_crossover"])
 def test_phase_margin_failures(gain, stop):
