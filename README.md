@@ -100,6 +100,22 @@ by 1 + G: the output just before p2e falls (1.16 mV sigma at 27 C) and the held
 output late in p1 (3.08 mV). Only the second misses the limit, for the reason
 given in `doc/notes/held-offset.md`.
 
+The whole `signoff run` of this version (`make test`, schematic) gives these
+worst-case figures at the five corners. Rows outside their limits at a corner
+other than tt stand in `signoff/pending`.
+
+| row | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| settling (ns) | 9.59 | 32.2 | 18.3 | 17.2 | 9.51 |
+| slew_rate (V/us) | 354 | 408 | 226 | 344 | 615 |
+| function (mV) | 2.98 | 12.2 | 4.45 | 3.16 | 1.89 |
+| dc_gain (dB) | 63.4 | 57.9 | 62.5 | 66.6 | 77.5 |
+| phase_margin (deg) | 77.4 | 78.4 | 77.0 | 74.7 | 58.7 |
+| hold_phase_margin (deg) | 77.2 | 79.3 | 74.8 | 75.7 | 59.4 |
+| cmfb_phase_margin (deg) | 112 | 116 | 111 | 111 | 128 |
+| startup (us) | 0.50 | 0.60 | 0.80 | 1.30 | 1.50 |
+| clock_gap (ns) | 0.51 | 0.80 | 0.51 | 0.36 | 0.55 |
+
 Other figures of the same runs: the x common mode at the end of p2 is 0.564 V,
 the clamp turns on 1.29 ns into a full-scale step, and the enhancer rests at
 0.21 uA. In its own charge-amplifier bench (`ota_slew`), the OTA slews at
