@@ -116,14 +116,14 @@ other than tt stand in `signoff/pending`.
 | startup (us) | 0.50 | 0.60 | 0.80 | 1.30 | 1.50 |
 | clock_gap (ns) | 0.51 | 0.80 | 0.51 | 0.36 | 0.55 |
 
-Other figures of the same runs: the x common mode at the end of p2 is 0.564 V,
+Other figures of the tt runs: the x common mode at the end of p2 is 0.564 V,
 the clamp turns on 1.29 ns into a full-scale step, and the enhancer rests at
 0.21 uA. In its own charge-amplifier bench (`ota_slew`), the OTA slews at
 243 V/us and the enhancer's output cascode M13 peaks at 892 uA while M5 stays
 at 219 uA.
 
-One clock period of the whole stage takes about 6.5 s of CPU time in ngspice
-(stage_step, 4.45 periods in 28.9 s, one thread).
+One clock period of the whole stage takes about 6.2 s of CPU time in ngspice
+(stage_step at tt, 4.45 periods in 27.7 s of one thread, the deck of the whole `signoff run` above).
 
 ## Commands
 
