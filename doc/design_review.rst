@@ -43,7 +43,7 @@ Findings of the first review
      - The enhancer's drains reach the outputs only through cascodes, the
        clamp diodes are short-channel and the fold-node drop is set by vbpc.
      - ota_open at every corner (gain_db, aux_rest_ua); stage_offset at 125 C
-       (not run yet, pending)
+       (run, not met, see 13 and 17)
    * - 4
      - The 20 % to 80 % slew cannot reach 150 V/us with the first sizes,
        because the window is mostly the pair leaving and re-entering its

@@ -6,7 +6,7 @@
 xccp vcmfb outp cap_cmim w=14.14u l=14.14u
 xccn vcmfb outn cap_cmim w=14.14u l=14.14u
 
-* refresh capacitors, a quarter of Cc, so the level converges within a few periods
+* refresh capacitors, a quarter of Cc, so the level converges in about ten periods
 xcsp csp_top csp_bot cap_cmim w=7.07u l=7.07u
 xcsn csn_top csn_bot cap_cmim w=7.07u l=7.07u
 

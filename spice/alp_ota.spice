@@ -33,14 +33,15 @@ XM14 outp vbnc k2 vss sg13_lv_nmos w=200u l=0.3u ng=20 as=39.5p ad=39.5p ps=217.
 
 * auxiliary enhancer, the circuit of "Slew rate enhancement method for
 * folded-cascode amplifiers" (Electronics Letters 44(21), 2008) turned over
-* for an NMOS pair: Ma1 clamps N1, Ma3 injects 4 Ip into side 2, and Ma5,
-* Ma7, Ma9 pull 5 Ip from side 1. Ma2 to Ma10 mirror this for N2.
+* for an NMOS pair. When n1 falls, Ma1 clamps it, Ma3 sources 4 Ip into outp
+* through M11, and Ma5, Ma7 and Ma9 sink 5 Ip from outn through M13. Ma2 to
+* Ma10 do the same for n2.
 XMa1 n1 n1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u $ short for high Vth, off at rest
 XMa2 n2 n2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u $ as Ma1
-XMa3 j1 n1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.68p ad=6.68p ps=39.34u pd=39.34u $ m = 4
-XMa4 j2 n2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.68p ad=6.68p ps=39.34u pd=39.34u $ m = 4
-XMa5 p1 n1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u $ n = 5
-XMa6 p2 n2 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u $ n = 5
+XMa3 j1 n1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.68p ad=6.68p ps=39.34u pd=39.34u $ four times Ma1, the injecting ratio
+XMa4 j2 n2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=6.68p ad=6.68p ps=39.34u pd=39.34u $ four times Ma1, the injecting ratio
+XMa5 p1 n1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u $ five times Ma1, the pulling ratio
+XMa6 p2 n2 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u $ five times Ma1, the pulling ratio
 XMa7 p1 p1 vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.16p ad=5.16p ps=30.58u pd=30.58u $ long, lower Vth than Ma9
 XMa8 p2 p2 vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.16p ad=5.16p ps=30.58u pd=30.58u $ as Ma7
 XMa9 k1 p1 vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u $ near 1:1 with Ma7 at 750 uA

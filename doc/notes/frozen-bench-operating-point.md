@@ -37,3 +37,7 @@ for a wrong loop sign.
 With these, `stage_loop` gives all three margins at every corner (schematic).
 The differential margins at fast_hot are 58.7 and 59.4 degrees, with crossovers
 near 95 MHz, and stay pending.
+
+`stage_noise` first aborted because its input source, the sensor, had no ac
+value. It now names the probe source `vprobep`, which has one. Only the output
+noise is used, so the choice does not change the figure.
