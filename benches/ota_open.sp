@@ -36,10 +36,23 @@ let rest_pull_n = abs(@n.xota.xma9.nsg13_lv_nmos[ids])
 let rest_pull_p = abs(@n.xota.xma10.nsg13_lv_nmos[ids])
 compose rest_all values $&rest_inj_p $&rest_inj_n $&rest_pull_n $&rest_pull_p
 let aux_rest_ua = 1e6*vecmax(rest_all)
+
+* The clamp diodes must rest in subthreshold at every corner. The row holds
+* Vgs - Vth of Ma1 and Ma2 at -80 mV or lower, about two slopes n Ut at 125 C,
+* which keeps each diode two decades or more under its threshold current.
+let vov_a1 = @n.xota.xma1.nsg13_lv_pmos[vgs] - @n.xota.xma1.nsg13_lv_pmos[vth]
+let vov_a2 = @n.xota.xma2.nsg13_lv_pmos[vgs] - @n.xota.xma2.nsg13_lv_pmos[vth]
+let clamp_vov_mv = 1e3*max(vov_a1, vov_a2)
+
+* input offset, the inputs follow the outputs at DC
+let vos_mv = 1e3*(v(inp) - v(inn))
+
 let outcm = 0.5*(v(outp)+v(outn))
 let cm_error_mv = 1e3*(v(vcmfb)-v(vbcm))
 echo "idd_ua = $&idd_ua"
 echo "aux_rest_ua = $&aux_rest_ua"
+echo "clamp_vov_mv = $&clamp_vov_mv"
+echo "vos_mv = $&vos_mv"
 echo "levels (V): n1 $&v(xota.n1) n2 $&v(xota.n2) tail $&v(xota.tail) vcmi $&v(vcmi) vcmo $&v(vcmo) vbcm $&v(vbcm) outcm $&outcm"
 echo "vcmfb - vbcm (mV): $&cm_error_mv"
 
