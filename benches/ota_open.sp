@@ -38,8 +38,10 @@ compose rest_all values $&rest_inj_p $&rest_inj_n $&rest_pull_n $&rest_pull_p
 let aux_rest_ua = 1e6*vecmax(rest_all)
 
 * The clamp diodes must rest in subthreshold at every corner. The row holds
-* Vgs - Vth of Ma1 and Ma2 at -80 mV or lower, about two slopes n Ut at 125 C,
-* which keeps each diode two decades or more under its threshold current.
+* Vgs - Vth of Ma1 and Ma2 at -80 mV or lower. That is close to two slopes
+* n Ut at 125 C, which keeps the diodes well under threshold with room for
+* their 1 mV of threshold mismatch, while fast silicon at 125 C, where the
+* threshold is lowest, still leaves the fold sources enough Vds.
 let vov_a1 = @n.xota.xma1.nsg13_lv_pmos[vgs] - @n.xota.xma1.nsg13_lv_pmos[vth]
 let vov_a2 = @n.xota.xma2.nsg13_lv_pmos[vgs] - @n.xota.xma2.nsg13_lv_pmos[vth]
 let clamp_vov_mv = 1e3*max(vov_a1, vov_a2)
