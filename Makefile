@@ -1,20 +1,31 @@
 # alpfold: benches, measurements and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: stage test setup measure-tests signoff pending clean
+.PHONY: stage test setup measure-tests layout rules layout-png signoff pending clean
 
 # main bench at tt, figures printed
 stage: setup
 	signoff sim signoff/alpfold.toml stage_step --corner tt
 
-test: setup measure-tests signoff pending
+test: setup measure-tests layout rules signoff pending
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
+
+# drawn OTA, from the kit's PCells
+layout:
+	$(LAYOUT_PYTHON) layout/alp_ota.py build/gds/alp_ota.gds
+
+rules: layout
+	$(PYTHON) layout/check_rules.py build/gds/alp_ota.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/gds/alp_ota.gds doc/alp_ota_layout.png
 
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

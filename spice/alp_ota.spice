@@ -47,10 +47,4 @@ XMa8 p2 p2 vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.16p ad=5.16p ps=30.58u pd=3
 XMa9 k1 p1 vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u $ near 1:1 with Ma7 at 750 uA
 XMa10 k2 p2 vss vss sg13_lv_nmos w=30u l=0.13u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u $ as Ma9
 
-* wire load estimate
-XCw1 n1 vss cparasitic c=20f
-XCw2 n2 vss cparasitic c=20f
-XCw3 outp vss cparasitic c=30f
-XCw4 outn vss cparasitic c=30f
-XCw5 tail vss cparasitic c=15f
 .ends alp_ota
