@@ -51,32 +51,34 @@ DEVICES = {
 # lower-case letter is one finger, and "." is a dummy tied to the strip beside
 # it. Letters count from A for the first name of the run. Devices with sources
 # of their own (the cascodes) get one run each, mirrored about the centre.
+# Where the finger counts allow, the rows end on a rail or an output, so that
+# the dummies load neither the fold nodes nor the enhancer nodes.
 ROWS = [
     "ptap",
-    [("M9a M10a", ".aBABAb.")],
-    [("M10a M9a", ".aBABAb.")],
+    [("M9a M10a", ".ABBAA.")],
+    [("M9a M10a", ".BBAAB.")],
     "ptap",
     [("M9b M10b", ".aBABAb.")],
-    [("M7", ".AAAAA."), ("M8", ".AAAAA.")],
+    [("M7", ".aAAAAa."), ("M8", ".aAAAAa.")],
     "ptap",
-    [("M13", ".AAAAAAAAAA."), ("M14", ".AAAAAAAAAA.")],
+    [("M13", ".aAAAAAAAAAa."), ("M14", ".aAAAAAAAAAa.")],
     [("Ma7 Ma8", ".ABBAAB."), ("Ma9 Ma10", ".ABBAAB.")],
     "ptap",
     [("M0", ".AAAAAAAAAA.")],
-    [("M1 M2", ".aBABAb.")],
+    [("M1 M2", ".ABBAA.")],
     "ptap",
-    [("M2 M1", ".aBABAb.")],
+    [("M1 M2", ".BBAAB.")],
     "ptap",
     "well",
     "ntap",
     [("M3 M4", ".aBABABABABABA.")],
     [("M3 M4", ".BABABABABABAb.")],
     "ntap",
-    [("Ma1 Ma3 Ma5", ".cBCBCACBCBc.")],
-    [("Ma2 Ma4 Ma6", ".cBCBCACBCBc.")],
+    [("Ma1 Ma3 Ma5", ".CBCBACBCBC.")],
+    [("Ma2 Ma4 Ma6", ".CBCBACBCBC.")],
     "ntap",
-    [("M11", ".AAAAAAAAAAAAAAAAAAAA."), ("M12", ".AAAAAAAAAAAAAAAAAAAA.")],
-    [("M5", ".AAAAA."), ("M6", ".AAAAA.")],
+    [("M11", ".aAAAAAAAAAAAAAAAAAAAa."), ("M12", ".aAAAAAAAAAAAAAAAAAAAa.")],
+    [("M5", ".aAAAAa."), ("M6", ".aAAAAa.")],
     "ntap",
 ]
 
