@@ -282,7 +282,7 @@ class Row:
                 if name and DEVICES[name].gate not in gates:
                     gates.append(DEVICES[name].gate)
         if len(gates) > 2:
-            raise SystemExit(f"a row has two gate buses, not {gates}")
+            raise SystemExit(f"a row takes at most two gate nets, this one has {gates}")
         self.gates = gates
         order = [net for net, _ in TRUNKS]
         self.nets = sorted({net for run in self.runs for net in run.nets}, key=order.index)
