@@ -53,10 +53,4 @@ XMa8 p2 p2 vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u
 XMa9 k1 p1 vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u $ as Ma7
 XMa10 k2 p2 vss vss sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u $ as Ma7
 
-* wire load estimate
-XCw1 n1 vss cparasitic c=20f
-XCw2 n2 vss cparasitic c=20f
-XCw3 outp vss cparasitic c=30f
-XCw4 outn vss cparasitic c=30f
-XCw5 tail vss cparasitic c=15f
 .ends alp_ota
