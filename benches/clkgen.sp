@@ -69,12 +69,30 @@ XCw0b p0b 0 cparasitic c=20f
 * operating point fails at slow_cold.
 .ic v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0 v(p2)=0 v(p2b)={vdd}
 + v(p2e)=0 v(p2eb)={vdd} v(p0)=0 v(p0b)={vdd}
++ v(xclkgen.p1done)=0 v(xclkgen.p2done)={vdd} v(xclkgen.p0done)={vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* every net of the generator, its outputs and the gate stacks' inner nodes included
+set nodes = ( p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b xclkgen.ckn xclkgen.ck xclkgen.sdh xclkgen.p0done xclkgen.en1b
++ xclkgen.en1 xclkgen.late1a xclkgen.en1d xclkgen.lat1b xclkgen.lat1 xclkgen.e1b xclkgen.e1
++ xclkgen.p1pre xclkgen.p1bpre xclkgen.p1epre xclkgen.p1ebpre xclkgen.q1b xclkgen.off1 xclkgen.gap1a
++ xclkgen.off1d xclkgen.p1doneb xclkgen.p1done xclkgen.sb xclkgen.s xclkgen.pulsea xclkgen.pulseb
++ xclkgen.sdb xclkgen.sd xclkgen.p0sb xclkgen.p2done xclkgen.shb xclkgen.sh xclkgen.pulseha
++ xclkgen.pulsehb xclkgen.sdhb xclkgen.p0hb xclkgen.p0n xclkgen.p0nb xclkgen.p0pre xclkgen.p0bpre
++ xclkgen.q0b xclkgen.off0 xclkgen.gap0a xclkgen.off0d xclkgen.p0doneb xclkgen.en2b xclkgen.en2
++ xclkgen.late2a xclkgen.en2d xclkgen.lat2b xclkgen.lat2 xclkgen.e2b xclkgen.e2 xclkgen.p2pre
++ xclkgen.p2bpre xclkgen.p2epre xclkgen.p2ebpre xclkgen.q2b xclkgen.off2 xclkgen.gap2a xclkgen.off2d
++ xclkgen.p2doneb xclkgen.xen1.mid1 xclkgen.xen1.mid2 xclkgen.xlat1.mid xclkgen.xe1.mid
++ xclkgen.xoff1.mid xclkgen.xdone1.mid xclkgen.xs.mid xclkgen.xp0s.mid xclkgen.xsh.mid xclkgen.xp0h.mid
++ xclkgen.xp0n.mid xclkgen.xoff0.mid xclkgen.xdone0.mid xclkgen.xen2.mid1 xclkgen.xen2.mid2
++ xclkgen.xlat2.mid xclkgen.xe2.mid xclkgen.xoff2.mid xclkgen.xdone2.mid )
 save vdd clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b i(Vsense)
+foreach node $nodes
+  save $node
+end
 tran 10p 325n 0 20p
 
 let vd = v(vdd)[0]
@@ -132,6 +150,30 @@ echo "delay_clk_p1e_rise_ns = $&delay_clk_p1e_rise_ns"
 echo "p2_rise_ns = $&p2_rise_ns"
 echo "p2b_fall_ns = $&p2b_fall_ns"
 echo "p2_fully_on_ns = $&p2_on_ns"
+
+* node range inside the generator, once the start-up levels are gone
+let late = time gt 100n
+let node_high = -1
+let node_low = -1
+foreach node $nodes
+  let high = vecmax(v($node)*late) - vd
+  let low = -vecmin(v($node)*late + vd*(1 - late))
+  if high > node_high
+    let node_high = high
+    set high_node = $node
+  end
+  if low > node_low
+    let node_low = low
+    set low_node = $node
+  end
+end
+let node_high_mv = 1e3*node_high
+let node_low_mv = 1e3*node_low
+let node_excursion_mv = max(node_high_mv, node_low_mv)
+echo "node_high_mv = $&node_high_mv"
+echo "node_low_mv = $&node_low_mv"
+echo "node_excursion_mv = $&node_excursion_mv"
+echo "highest node: $high_node, lowest node: $low_node"
 
 * supply current over the second full period
 meas tran idd_clk avg i(Vsense) from=125n to=225n

@@ -17,6 +17,9 @@ XMn1 out in1 mid vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u
 XMn2 mid in2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMp1 out in1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMp2 out in2 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* The stack node floats while both devices are off, and the channel charge of a device that turns off
+* then pushed it up to 0.3 V under ground, so an inverted PMOS gate loads it.
+XMc vdd mid vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends alp_clk_nand2
 
 .subckt alp_clk_nand3 in1 in2 in3 out vdd vss wn=1.5u wp=1u
@@ -26,6 +29,9 @@ XMn3 mid2 in3 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34
 XMp1 out in1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMp2 out in2 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMp3 out in3 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* stack node loads, as in alp_clk_nand2
+XMc1 vdd mid1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc2 vdd mid2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends alp_clk_nand3
 
 .subckt alp_clk_nor2 in1 in2 out vdd vss wn=0.5u wp=2u
@@ -33,22 +39,34 @@ XMn1 out in1 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u
 XMn2 out in2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMp1 mid in1 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMp2 out in2 mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* stack node load, an inverted NMOS gate, as in alp_clk_nand2
+XMc vss mid vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends alp_clk_nor2
+
+* delay stage, a short-channel inverter into its own MIM load
+* A long channel coupled each input edge into the light output and overshot the rails by up to 0.4 V,
+* so the delay now comes from the load and the coupling from the overlap alone.
+.subckt alp_clk_delay in out vdd vss cw=4.5u
+XMn out in vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp out in vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCload out vss cap_cmim w={cw} l={cw}
+.ends alp_clk_delay
 
 .subckt alp_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vdd vss
 
-* input buffer, 2x minimum for the 0.5 ns bench edge
+* input buffer, 2x minimum for the 0.5 ns bench edge, then minimum so that ck's fast edge does not
+* couple past the rails in the gates it drives
 Xin1 clk ckn vdd vss alp_clk_inv wn=1u wp=2u
-Xin2 ckn ck vdd vss alp_clk_inv wn=1u wp=2u
+Xin2 ckn ck vdd vss alp_clk_inv wn=0.5u wp=1u
 
 * p1 enable, waits for the second p0 pulse to be over and off
 Xen1 ckn sdh p0done en1b vdd vss alp_clk_nand3
 Xen1i en1b en1 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
-* p1 falls about 0.5 ns after p1e, set by two L 0.8 um stages
-Xlate1a en1 late1a vdd vss alp_clk_inv l=0.8u
-Xlate1b late1a en1d vdd vss alp_clk_inv l=0.8u
-Xlat1 en1 en1d lat1b vdd vss alp_clk_nor2 wn=1u wp=4u
+* p1 falls about 0.5 ns after p1e at fast corners, set by two delay stages
+Xlate1a en1 late1a vdd vss alp_clk_delay
+Xlate1b late1a en1d vdd vss alp_clk_delay
+Xlat1 en1 en1d lat1b vdd vss alp_clk_nor2 wn=1u wp=2u $ narrow PMOS stack, whose channel charge kicks en1d
 Xlat1i lat1b lat1 vdd vss alp_clk_inv wn=1u wp=2u
 Xe1 en1 lat1 e1b vdd vss alp_clk_nand2
 Xe1i e1b e1 vdd vss alp_clk_inv
@@ -68,29 +86,29 @@ Xp1eb p1ebpre p1eb vdd vss alp_clk_inv wn=1.5u wp=3u
 * p1 off detect, minimum gates
 * The done signal rises one gap delay after both p1 gates are off and falls at once, so the next
 * phase waits for a full gap but a late phase never sees a stale done.
-Xq1b p1b q1b vdd vss alp_clk_inv
-Xoff1 p1 q1b off1 vdd vss alp_clk_nor2
-Xgap1a off1 gap1a vdd vss alp_clk_inv l=0.8u
-Xgap1b gap1a off1d vdd vss alp_clk_inv l=0.8u
+Xq1b p1b q1b vdd vss alp_clk_inv wn=2u wp=4u $ stiff, so the phase driver's edge does not lift it past the rails
+Xoff1 p1 q1b off1 vdd vss alp_clk_nor2 wn=0.5u wp=0.5u $ small stack charge on its inner node
+Xgap1a off1 gap1a vdd vss alp_clk_delay
+Xgap1b gap1a off1d vdd vss alp_clk_delay
 Xdone1 off1 off1d p1doneb vdd vss alp_clk_nand2
 Xdone1i p1doneb p1done vdd vss alp_clk_inv
 
-* p0 pulses, three L 1 um stages set each width near 1.3 ns
+* p0 pulses, three delay stages set each width, 1.0 ns at fast_cold and 2.9 ns at slow_hot
 * The first starts once p1 is off and clears x before p2. The second starts once p2 is off
 * and clears x before S7 joins it to C3, so the held output carries only C3's charge and not
 * what S4 and S5 leave on x as they open.
 Xs ck p1done sb vdd vss alp_clk_nand2
 Xsi sb s vdd vss alp_clk_inv
-Xpulsea s pulsea vdd vss alp_clk_inv l=1u
-Xpulseb pulsea pulseb vdd vss alp_clk_inv l=1u
-Xpulsec pulseb sdb vdd vss alp_clk_inv l=1u
+Xpulsea s pulsea vdd vss alp_clk_delay cw=6u
+Xpulseb pulsea pulseb vdd vss alp_clk_delay cw=6u
+Xpulsec pulseb sdb vdd vss alp_clk_delay cw=6u
 Xsdi sdb sd vdd vss alp_clk_inv
 Xp0s s sdb p0sb vdd vss alp_clk_nand2
 Xsh ckn p2done shb vdd vss alp_clk_nand2
 Xshi shb sh vdd vss alp_clk_inv
-Xpulseha sh pulseha vdd vss alp_clk_inv l=1u
-Xpulsehb pulseha pulsehb vdd vss alp_clk_inv l=1u
-Xpulsehc pulsehb sdhb vdd vss alp_clk_inv l=1u
+Xpulseha sh pulseha vdd vss alp_clk_delay cw=6u
+Xpulsehb pulseha pulsehb vdd vss alp_clk_delay cw=6u
+Xpulsehc pulsehb sdhb vdd vss alp_clk_delay cw=6u
 Xsdhi sdhb sdh vdd vss alp_clk_inv
 Xp0h sh sdhb p0hb vdd vss alp_clk_nand2
 Xp0n p0sb p0hb p0n vdd vss alp_clk_nand2
@@ -103,10 +121,10 @@ Xp0ba p0nb p0bpre vdd vss alp_clk_inv wn=0.7u wp=1.4u
 Xp0b p0bpre p0b vdd vss alp_clk_inv wn=3u wp=6u ng=2
 
 * p0 off detect, as for p1
-Xq0b p0b q0b vdd vss alp_clk_inv
-Xoff0 p0 q0b off0 vdd vss alp_clk_nor2
-Xgap0a off0 gap0a vdd vss alp_clk_inv l=0.8u
-Xgap0b gap0a off0d vdd vss alp_clk_inv l=0.8u
+Xq0b p0b q0b vdd vss alp_clk_inv wn=2u wp=4u $ stiff, so the phase driver's edge does not lift it past the rails
+Xoff0 p0 q0b off0 vdd vss alp_clk_nor2 wn=0.5u wp=0.5u $ small stack charge on its inner node
+Xgap0a off0 gap0a vdd vss alp_clk_delay
+Xgap0b gap0a off0d vdd vss alp_clk_delay
 Xdone0 off0 off0d p0doneb vdd vss alp_clk_nand2
 Xdone0i p0doneb p0done vdd vss alp_clk_inv
 
@@ -114,10 +132,11 @@ Xdone0i p0doneb p0done vdd vss alp_clk_inv
 Xen2 ck sd p0done en2b vdd vss alp_clk_nand3
 Xen2i en2b en2 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
-* p2 falls about 0.6 ns after p2e, L 1 um stages because p2e drives as much gate as p2
-Xlate2a en2 late2a vdd vss alp_clk_inv l=1u
-Xlate2b late2a en2d vdd vss alp_clk_inv l=1u
-Xlat2 en2 en2d lat2b vdd vss alp_clk_nor2 wn=1u wp=4u
+* p2 falls about 0.6 ns after p2e at fast corners, larger loads than for p1 because p2e drives as much
+* gate as p2
+Xlate2a en2 late2a vdd vss alp_clk_delay cw=5.5u
+Xlate2b late2a en2d vdd vss alp_clk_delay cw=5.5u
+Xlat2 en2 en2d lat2b vdd vss alp_clk_nor2 wn=1u wp=2u $ as Xlat1
 Xlat2i lat2b lat2 vdd vss alp_clk_inv wn=1u wp=2u
 Xe2 en2 lat2 e2b vdd vss alp_clk_nand2
 Xe2i e2b e2 vdd vss alp_clk_inv
@@ -135,10 +154,10 @@ Xp2eba e2b p2ebpre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2eb p2ebpre p2eb vdd vss alp_clk_inv wn=8u wp=16u ng=4
 
 * p2 off detect, as for p1
-Xq2b p2b q2b vdd vss alp_clk_inv
-Xoff2 p2 q2b off2 vdd vss alp_clk_nor2
-Xgap2a off2 gap2a vdd vss alp_clk_inv l=0.8u
-Xgap2b gap2a off2d vdd vss alp_clk_inv l=0.8u
+Xq2b p2b q2b vdd vss alp_clk_inv wn=2u wp=4u $ stiff, so the phase driver's edge does not lift it past the rails
+Xoff2 p2 q2b off2 vdd vss alp_clk_nor2 wn=0.5u wp=0.5u $ small stack charge on its inner node
+Xgap2a off2 gap2a vdd vss alp_clk_delay
+Xgap2b gap2a off2d vdd vss alp_clk_delay
 Xdone2 off2 off2d p2doneb vdd vss alp_clk_nand2
 Xdone2i p2doneb p2done vdd vss alp_clk_inv
 
