@@ -52,8 +52,8 @@ XMNra sr vbn vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7
 XMNrb sr vbcm vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ M9b / 5
 
 * vcmo at vdd/2
-XR1 vdd vcmo vss rppd w=0.5u l=115u $ about 60 kohm, 10 uA at 1.2 V
-XR2 vcmo vss vss rppd w=0.5u l=115u $ as XR1
+XR1 vdd vcmo vss rppd w=1u l=77u $ about 20 kohm, 30 uA at 1.2 V, 10 kohm against the 40 uS that C2 and Cs switch onto vcmo
+XR2 vcmo vss vss rppd w=1u l=77u $ as XR1
 
 * decoupling
 * vcmi, vcmo and vbcm take switched-capacitor charge every clock, so they
