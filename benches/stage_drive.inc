@@ -4,16 +4,18 @@ Iref 0 iref 20u
 Vclk clk_source 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_source clk 50
 xstage vdd 0 iref clk vinp vinn outp outn alp_stage
-
-* nominal levels, so the switched-capacitor CMFB starts where it settles
-* levels of the tt operating point (ota_open), vcmo is the divider at vdd/2
-.param vcmo_nominal={vdd/2} vcmi_nominal=0.574 vbcm_nominal=0.373
-.ic v(outp)={vcmo_nominal} v(outn)={vcmo_nominal} v(xstage.xp)={vcmi_nominal} v(xstage.xn)={vcmi_nominal}
-.ic v(xstage.vcmfb)={vbcm_nominal} v(xstage.xcmfb.csp_top)={vbcm_nominal} v(xstage.xcmfb.csn_top)={vbcm_nominal}
-.ic v(xstage.xsc.c2p_left)={vcmi_nominal} v(xstage.xsc.c2n_left)={vcmi_nominal}
-.ic v(xstage.xsc.c2p_right)={vcmo_nominal} v(xstage.xsc.c2n_right)={vcmo_nominal}
-.ic v(xstage.xsc.c3p_left)={vcmi_nominal} v(xstage.xsc.c3n_left)={vcmi_nominal}
 .option method=gear reltol=1e-4
+
+* starting levels
+* At t = 0 the stage is in p1, where closed switches tie every plate to a reference, x or an output,
+* so the operating point sets the references and the plates. Only x (with C3's left plate), the
+* outputs and vcmfb float at DC. They start at the steady levels of a long run at the corner.
+* Without a guess for the references, Newton failed at slow_cold for one start in three, so they
+* get a .nodeset, which leaves the operating point itself unchanged.
+.include stage_levels.inc
+.ic v(xstage.xp)={start_xcm} v(xstage.xn)={start_xcm}
+.ic v(outp)={start_outcm} v(outn)={start_outcm} v(xstage.vcmfb)={start_vcmfb}
+.nodeset v(xstage.vcmi)={start_vcmi} v(xstage.vcmo)={start_vcmo} v(xstage.vbcm)={start_vbcm}
 
 * phase nets in p1, as the clock starts low, so the clock generator's loops start broken
 .ic v(xstage.p1)={vdd} v(xstage.p1b)=0 v(xstage.p1e)={vdd} v(xstage.p1eb)=0 v(xstage.p0)=0 v(xstage.p0b)={vdd}

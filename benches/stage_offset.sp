@@ -12,6 +12,11 @@ Rsn sensor_n vinn 200
 
 .control
 set num_threads=1
+
+* .param cannot read the temperature, so the corner's starting levels are picked here and the deck is read again
+alterparam corner_temp = $temp
+reset
+
 save v(outp) v(outn) v(vinp) v(vinn) v(xstage.p2) v(xstage.p2e) v(xstage.p1e)
 tran 0.1n 410n
 
