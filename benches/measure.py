@@ -46,6 +46,7 @@ class Sample:
 class StepEdge:
     rise: float
     end: float
+    fall: float
     start_value: float
     final_value: float
 
@@ -211,7 +212,7 @@ def step_edges(time, vod, p2, p2e, vdd):
         start_value = value_at(time, vod, rise)
         final_value = value_at(time, vod, end)
         if abs(final_value - start_value) >= STEP_MIN:
-            edges.append(StepEdge(rise, end, start_value, final_value))
+            edges.append(StepEdge(rise, end, fall, start_value, final_value))
 
     rising = sum(edge.final_value > edge.start_value for edge in edges)
     falling = len(edges) - rising
@@ -295,6 +296,39 @@ def clamp_on_ns(time, vod, fold1, fold2, p2, p2e, vdd):
             raise MeasureError(f"fold1 and fold2 drop less than 10 mV on the edge at {edge.rise * 1e9:.3f} ns")
         delays.append(first_crossing(points, values, values[0] - 0.9 * drop, -1) - edge.rise)
     return max(delays) * 1e9
+
+
+def cm_excursion_mv(time, vod, outcm, p2, p2e, vdd):
+    excursions = []
+    for edge in step_edges(time, vod, p2, p2e, vdd):
+        _, values = window(time, outcm, edge.rise, edge.fall)
+        excursions.append(np.abs(values - values[0]).max())
+    return max(excursions) * 1e3
+
+
+def bias_dip_mv(time, vod, vbpc, vbnc, p2, p2e, vdd):
+    # A dip is a fall below the level at the p2 rise, so a net that only rises counts zero
+    dips = []
+    for edge in step_edges(time, vod, p2, p2e, vdd):
+        for bias in (vbpc, vbnc):
+            _, values = window(time, bias, edge.rise, edge.fall)
+            dips.append(values[0] - values.min())
+    return max(dips) * 1e3
+
+
+# Records of several pattern repeats
+
+def last_periods(columns, start):
+    """The record from start on, with its time moved back by start, for reading a long run's last periods."""
+    time = columns["time"]
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start * 1e9:.3f} ns lies outside the record")
+    later = time > start
+    cut = {"time": np.concatenate(([0.0], time[later] - start))}
+    for name, values in columns.items():
+        if name != "time":
+            cut[name] = np.concatenate(([np.interp(start, time, values)], values[later]))
+    return cut
 
 
 # stage_sequence figures
@@ -496,9 +530,14 @@ def phase_margin(frequency, t_re, t_im):
 
 # Benches
 
-def bench_stage_step(folder, vdd):
-    data = read_wrdata(folder / "stage_step.dat", "time", "vod", "vid", "p2", "p2e", "p1e", "idd", "xcm", "fold1",
-                       "fold2")
+STEP_COLUMNS = ("vod", "vid", "p2", "p2e", "p1e", "idd", "xcm", "fold1", "fold2", "outcm", "vbpc", "vbnc")
+
+
+def read_stage_step(path):
+    return read_wrdata(path, "time", *STEP_COLUMNS)
+
+
+def stage_step_figures(data, vdd):
     time, vod, p2, p2e = data["time"], data["vod"], data["p2"], data["p2e"]
     error, count = final_error(time, vod, data["vid"], p2, data["p1e"], vdd)
     return {
@@ -510,7 +549,13 @@ def bench_stage_step(folder, vdd):
         "xcm_v": xcm_final_v(time, vod, data["xcm"], p2, p2e, vdd),
         "xcm_min_v": xcm_min_v(time, data["xcm"], p2, vdd),
         "clamp_on_ns": clamp_on_ns(time, vod, data["fold1"], data["fold2"], p2, p2e, vdd),
+        "cm_excursion_mv": cm_excursion_mv(time, vod, data["outcm"], p2, p2e, vdd),
+        "bias_dip_mv": bias_dip_mv(time, vod, data["vbpc"], data["vbnc"], p2, p2e, vdd),
     }
+
+
+def bench_stage_step(folder, vdd):
+    return stage_step_figures(read_stage_step(folder / "stage_step.dat"), vdd)
 
 
 def bench_stage_sequence(folder, vdd):

@@ -21,7 +21,7 @@ TICK = 10e-12
 PERIOD = 100 * NS
 RAMP = 0.5 * NS
 DRIFT = 10 * NS
-STEP_COLUMNS = ("time", "vod", "vid", "p2", "p2e", "p1e", "idd", "xcm", "fold1", "fold2")
+STEP_COLUMNS = ("time", "vod", "vid", "p2", "p2e", "p1e", "idd", "xcm", "fold1", "fold2", "outcm", "vbpc", "vbnc")
 
 
 # Time grid and clocks
@@ -410,6 +410,91 @@ def test_clamp_fails_without_drop():
         measure.clamp_on_ns(time, vod, folds["fold1"], folds["fold2"], clock["p2"], clock["p2e"], VDD)
 
 
+# Output common mode and enhancer cascode bias during a step
+
+# Steps in periods 1 (rising) and 2 (falling); 3 and 4 are too small to count
+EXCURSION_TARGETS = [-0.3, 0.5, -0.3, 0.1, 0.2]
+
+
+def level_record(*bump_sets, bases=(0.6,), periods=len(EXCURSION_TARGETS)):
+    """Levels that rise by 2 mV in each p1, each with bumps (start, height) that rise over 10 ns and fall in 15 ns."""
+    steps = [(fall(n) + offset * NS) for n in range(periods) for offset in (10, 20)]
+    knots = steps + [start + offset * NS for bumps in bump_sets for start, _ in bumps for offset in (0, 10, 25)]
+    time, clock = stage_record(periods, knots=knots)
+    waves = []
+    for bumps, base in zip(bump_sets, bases):
+        level = base + sum(2e-3 * np.clip((time - fall(n) - 10 * NS) / (10 * NS), 0, 1) for n in range(periods))
+        for start, height in bumps:
+            level += np.interp(time, [start, start + 10 * NS, start + 25 * NS], [0, height, 0])
+        waves.append(level)
+    vod = step_output(time, EXCURSION_TARGETS, [exponential(2 * NS)] * periods)
+    return time, clock, vod, waves
+
+
+# Bumps outside a step's p2 interval: in p2 of period 0 (no step), in p1 after the rising step, in p2 of period 3
+OUTSIDE_BUMPS = [(rise(0) + 5 * NS, -0.25), (fall(1) + 22 * NS, 0.3), (rise(3) + 5 * NS, -0.22)]
+
+
+@pytest.mark.parametrize("rising_bump, falling_bump", [(-0.18, 0.1), (-0.1, 0.18), (0.18, -0.1)])
+def test_cm_excursion_takes_largest_of_either_sign(rising_bump, falling_bump):
+    bumps = [(rise(1) + 5 * NS, rising_bump), (rise(2) + 8 * NS, falling_bump)] + OUTSIDE_BUMPS
+    time, clock, vod, (outcm,) = level_record(bumps)
+    excursion = measure.cm_excursion_mv(time, vod, outcm, clock["p2"], clock["p2e"], VDD)
+    assert excursion == pytest.approx(180, rel=1e-6)
+
+
+def test_cm_excursion_from_level_at_p2_rise():
+    # The level sits 2 and 4 mV above the record's start at the two steps, which must not count
+    time, clock, vod, (outcm,) = level_record([(rise(1) + 5 * NS, -0.05), (rise(2) + 8 * NS, -0.03)])
+    assert measure.cm_excursion_mv(time, vod, outcm, clock["p2"], clock["p2e"], VDD) == pytest.approx(50, rel=1e-6)
+
+
+@pytest.mark.parametrize("vbpc_bumps, vbnc_bumps", [
+    ([(rise(1) + 5 * NS, -0.025)], [(rise(2) + 5 * NS, -0.062)]),
+    ([(rise(2) + 5 * NS, -0.062)], [(rise(1) + 5 * NS, -0.025)]),
+    ([(rise(1) + 5 * NS, -0.062), (rise(2) + 5 * NS, 0.1)], [(rise(2) + 15 * NS, -0.025)]),
+], ids=["vbnc_deeper", "vbpc_deeper", "rise_ignored"])
+def test_bias_dip_takes_deepest_fall_of_both_nets(vbpc_bumps, vbnc_bumps):
+    time, clock, vod, (vbpc, vbnc) = level_record(vbpc_bumps + OUTSIDE_BUMPS, vbnc_bumps + OUTSIDE_BUMPS,
+                                                  bases=(0.36, 0.59))
+    dip = measure.bias_dip_mv(time, vod, vbpc, vbnc, clock["p2"], clock["p2e"], VDD)
+    assert dip == pytest.approx(62, rel=1e-6)
+
+
+def test_bias_dip_zero_when_nets_only_rise():
+    time, clock, vod, (vbpc, vbnc) = level_record([(rise(1) + 5 * NS, 0.04)], [(rise(2) + 5 * NS, 0.03)],
+                                                  bases=(0.36, 0.59))
+    assert measure.bias_dip_mv(time, vod, vbpc, vbnc, clock["p2"], clock["p2e"], VDD) == pytest.approx(0, abs=1e-9)
+
+
+# Last periods of a long record
+
+def test_last_periods_reads_only_the_tail():
+    # Four slow edges then four fast ones: the tail from period 4 on must see the fast edges alone
+    targets = [0.5, -0.3] * 4
+    time, clock = stage_record(len(targets))
+    vod = step_output(time, targets, [exponential(4 * NS)] * 4 + [exponential(2 * NS)] * 4)
+    record = {"time": time, "vod": vod, **clock}
+    tail = measure.last_periods(record, 4 * PERIOD)
+
+    assert tail["time"][0] == 0
+    assert tail["time"][-1] == pytest.approx(time[-1] - 4 * PERIOD, abs=1e-15)
+    assert tail["vod"][0] == pytest.approx(np.interp(4 * PERIOD, time, vod), abs=1e-12)
+    starts = np.interp([rise(n) for n in range(4, 8)], time, vod)
+    expected = max(expected_settle(start, target, 2 * NS) for start, target in zip(starts, targets[4:])) / NS
+    assert measure.settle_ns(tail["time"], tail["vod"], tail["p2"], tail["p2e"], VDD) == pytest.approx(expected,
+                                                                                                      rel=1e-3)
+    slow = measure.settle_ns(time, vod, clock["p2"], clock["p2e"], VDD)
+    assert slow > 1.5 * expected
+
+
+@pytest.mark.parametrize("start", [-1 * NS, 900 * NS])
+def test_last_periods_rejects_start_outside_record(start):
+    time, clock = stage_record(4)
+    with pytest.raises(measure.MeasureError):
+        measure.last_periods({"time": time, **clock}, start)
+
+
 # Sample sequence with an over-range packet
 
 SEQUENCE_INPUTS = [0.1, 0.2, -0.3, 0.4, -0.4, 0.1, 0.5, 0.2, -0.1, 0.3, -0.2, 0.05, 0.44, 0.15]
@@ -784,10 +869,24 @@ STEP_CLAMPS = [CLAMP_NOMINAL, CLAMP_FAST_FOLD1, CLAMP_SLOW_FOLD2, CLAMP_NOMINAL,
 STEP_DEPTHS = [0.03, 0.02, 0.025, 0.04, 0.035, 0.06, 0.01, 0.015]
 
 
+STEP_CM_BUMPS = [(rise(0) + 5 * NS, 0.04), (rise(3) + 5 * NS, -0.12), (rise(5) + 5 * NS, 0.2)]
+STEP_VBPC_BUMPS = [(rise(1) + 5 * NS, -0.02), (rise(5) + 5 * NS, -0.09)]
+STEP_VBNC_BUMPS = [(rise(2) + 5 * NS, -0.045), (rise(4) + 5 * NS, 0.08)]
+
+
+def bump_wave(time, bumps, base):
+    wave = np.full_like(time, base)
+    for start, height in bumps:
+        wave += np.interp(time, [start, start + 10 * NS, start + 25 * NS], [0, height, 0])
+    return wave
+
+
 def step_columns(drop=None):
     events = fold_events(STEP_CLAMPS)
     points = common_mode_points(STEP_DEPTHS)
+    bumps = STEP_CM_BUMPS + STEP_VBPC_BUMPS + STEP_VBNC_BUMPS
     knots = dip_knots(events["fold1"] + events["fold2"]) + [point[0] for point in points]
+    knots += [start + offset for start, _ in bumps for offset in (0, 10 * NS, 25 * NS)]
     time, clock = stage_record(len(STEP_TARGETS), knots=knots)
     vod = step_output(time, STEP_TARGETS, [exponential(tau) for tau in STEP_TAUS], STEP_DRIFTS)
     inputs = [target + drift - error for target, drift, error in zip(STEP_TARGETS, STEP_DRIFTS, STEP_ERRORS)]
@@ -802,6 +901,9 @@ def step_columns(drop=None):
         "idd": supply_current(time),
         "xcm": np.interp(time, *zip(*points)),
         "fold1": dips(time, events["fold1"]),
+        "outcm": bump_wave(time, STEP_CM_BUMPS, 0.6),
+        "vbpc": bump_wave(time, STEP_VBPC_BUMPS, 0.36),
+        "vbnc": bump_wave(time, STEP_VBNC_BUMPS, 0.59),
     }
     columns.pop(drop, None)
     return columns
@@ -819,7 +921,7 @@ def test_cli_stage_step(tmp_path):
                for start, target, tau in zip(starts, STEP_TARGETS, STEP_TAUS))
     middle = (rise(6) + rise(7)) / 2
     assert list(figures) == ["settle_ns", "slew_vus", "final_error_mv", "final_samples", "idd_ma", "xcm_v",
-                             "xcm_min_v", "clamp_on_ns"]
+                             "xcm_min_v", "clamp_on_ns", "cm_excursion_mv", "bias_dip_mv"]
     assert figures["settle_ns"] == pytest.approx(settle / NS, rel=1e-3)
     assert figures["slew_vus"] == pytest.approx(slew, rel=1e-3)
     assert figures["final_error_mv"] == pytest.approx(2.5, abs=2e-4)
@@ -828,6 +930,10 @@ def test_cli_stage_step(tmp_path):
     assert figures["xcm_v"] == pytest.approx(0.604, abs=1e-6)
     assert figures["xcm_min_v"] == pytest.approx(0.605 - 0.06, abs=1e-6)
     assert figures["clamp_on_ns"] == pytest.approx(5.4, rel=1e-4)
+
+    # Step edges are periods 0 to 4, so the 0.2 V bump in period 5 and the 90 mV dip there do not count
+    assert figures["cm_excursion_mv"] == pytest.approx(120, rel=1e-4)
+    assert figures["bias_dip_mv"] == pytest.approx(45, rel=1e-4)
 
 
 def test_cli_stage_sequence(tmp_path):
@@ -901,13 +1007,13 @@ def test_cli_fails_on_one_missing_loop_file(tmp_path):
 
 
 @pytest.mark.parametrize("case", ["garbled_step.dat", "header_only.dat", "short_row_step.dat", "nan_step.dat",
-                                  "empty", "missing_column"])
+                                  "empty", "missing_fold2", "missing_vbnc"])
 def test_cli_fails_on_bad_input(tmp_path, case):
     target = tmp_path / "stage_step.dat"
     if case == "empty":
         target.write_text("")
-    elif case == "missing_column":
-        write_wrdata(target, step_columns(drop="fold2"))
+    elif case.startswith("missing_"):
+        write_wrdata(target, step_columns(drop=case.removeprefix("missing_")))
     else:
         shutil.copy(CASES / case, target)
     result = run_cli("stage_step", tmp_path)[0]
