@@ -2,7 +2,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: stage test setup measure-tests signoff pending clean
+JOBS ?= 3
+
+.PHONY: stage test setup measure-tests signoff pending levels steady clean
 
 # main bench at tt, figures printed
 stage: setup
@@ -21,6 +23,13 @@ signoff:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# long runs outside CI, JOBS simulations at a time
+levels: setup
+	$(PYTHON) benches/levels.py --jobs $(JOBS)
+
+steady: setup
+	$(PYTHON) benches/steady.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
