@@ -3,7 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: stage test setup measure-tests layout rules layout-png signoff pending clean
+JOBS ?= 3
+
+.PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady clean
 
 # main bench at tt, figures printed
 stage: setup
@@ -32,6 +34,13 @@ signoff:
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# long runs outside CI, JOBS simulations at a time
+levels: setup
+	$(PYTHON) benches/levels.py --jobs $(JOBS)
+
+steady: setup
+	$(PYTHON) benches/steady.py --jobs $(JOBS)
 
 clean:
 	rm -rf build
