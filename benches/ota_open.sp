@@ -24,27 +24,26 @@ Cacn acn inn 1
 * CMFB fixture, the DC law of the switched-capacitor CMFB
 Bcm vcmfb 0 V = 0.5*(V(outp)+V(outn)) + V(vbcm) - V(vcmo)
 
+* replica of one clamp unit (Ma1 and Ma2 are six of them) at 1 uA, which is
+* within 31 mV of the kit model's threshold at every corner
+Vclamp clamp_supply 0 {vdd}
+Xclamp clamp clamp clamp_supply clamp_supply sg13_lv_pmos w=2.5u l=0.2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Iclamp clamp 0 1u
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 op
 let idd_ua = -i(vdd)*1e6
-let rest_inj_p = abs(@n.xota.xma3.nsg13_lv_pmos[ids])
-let rest_inj_n = abs(@n.xota.xma4.nsg13_lv_pmos[ids])
-let rest_pull_n = abs(@n.xota.xma9.nsg13_lv_nmos[ids])
-let rest_pull_p = abs(@n.xota.xma10.nsg13_lv_nmos[ids])
-compose rest_all values $&rest_inj_p $&rest_inj_n $&rest_pull_n $&rest_pull_p
-let aux_rest_ua = 1e6*vecmax(rest_all)
 
-* The clamp diodes must rest in subthreshold at every corner. The row holds
-* Vgs - Vth of Ma1 and Ma2 at -80 mV or lower. That is close to two slopes
-* n Ut at 125 C, which keeps the diodes well under threshold with room for
-* their 1 mV of threshold mismatch, while fast silicon at 125 C, where the
-* threshold is lowest, still leaves the fold sources enough Vds.
-let vov_a1 = @n.xota.xma1.nsg13_lv_pmos[vgs] - @n.xota.xma1.nsg13_lv_pmos[vth]
-let vov_a2 = @n.xota.xma2.nsg13_lv_pmos[vgs] - @n.xota.xma2.nsg13_lv_pmos[vth]
-let clamp_vov_mv = 1e3*max(vov_a1, vov_a2)
+* The clamp diodes must rest in subthreshold at every corner. The margin is
+* the replica's Vsg at threshold less the larger fold-node drop vdd - n. It
+* needs no device probe, so the deck runs on the extracted OTA as well.
+let drop1 = v(vdd) - v(xota.n1)
+let drop2 = v(vdd) - v(xota.n2)
+let clamp_vsg = v(clamp_supply) - v(clamp)
+let clamp_margin_mv = 1e3*(clamp_vsg - max(drop1, drop2))
 
 * input offset, the inputs follow the outputs at DC
 let vos_mv = 1e3*(v(inp) - v(inn))
@@ -52,9 +51,9 @@ let vos_mv = 1e3*(v(inp) - v(inn))
 let outcm = 0.5*(v(outp)+v(outn))
 let cm_error_mv = 1e3*(v(vcmfb)-v(vbcm))
 echo "idd_ua = $&idd_ua"
-echo "aux_rest_ua = $&aux_rest_ua"
-echo "clamp_vov_mv = $&clamp_vov_mv"
+echo "clamp_margin_mv = $&clamp_margin_mv"
 echo "vos_mv = $&vos_mv"
+echo "fold drops (V): $&drop1 $&drop2, clamp replica Vsg (V): $&clamp_vsg"
 echo "levels (V): n1 $&v(xota.n1) n2 $&v(xota.n2) tail $&v(xota.tail) vcmi $&v(vcmi) vcmo $&v(vcmo) vbcm $&v(vbcm) outcm $&outcm"
 echo "vcmfb - vbcm (mV): $&cm_error_mv"
 

@@ -34,7 +34,7 @@ Rsn snd sn 100
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vbpc) v(vbnc) v(vcmi) @n.xota.xm5.nsg13_lv_pmos[ids] @n.xota.xm6.nsg13_lv_pmos[ids] @n.xota.xm7.nsg13_lv_nmos[ids] @n.xota.xm8.nsg13_lv_nmos[ids] @n.xota.xm11.nsg13_lv_pmos[ids] @n.xota.xm12.nsg13_lv_pmos[ids] @n.xota.xm13.nsg13_lv_nmos[ids] @n.xota.xm14.nsg13_lv_nmos[ids] @n.xota.xma1.nsg13_lv_pmos[ids] @n.xota.xma1.nsg13_lv_pmos[vgs] @n.xota.xma1.nsg13_lv_pmos[vth] @n.xota.xm1.nsg13_lv_nmos[vgs] @n.xota.xm1.nsg13_lv_nmos[vth] @n.xota.xm0.nsg13_lv_nmos[vgs] @n.xota.xm0.nsg13_lv_nmos[vth]
+save v(vdd) v(outp) v(outn) v(vbpc) v(vbnc) v(vcmi) v(xota.n1) v(xota.n2) v(xota.tail)
 tran 0.02n 100n 0 0.05n
 let vd = v(outp) - v(outn)
 
@@ -61,14 +61,6 @@ let err = abs(vd - v2)
 meas tran tsf when err=0.4m cross=last from=55n to=99.9n
 let settle_fall_ns = (tsf - 55n)*1e9
 
-* cascode peak currents
-let peak_m5_ua = 1e6*vecmax(abs(@n.xota.xm5.nsg13_lv_pmos[ids]))
-let peak_m6_ua = 1e6*vecmax(abs(@n.xota.xm6.nsg13_lv_pmos[ids]))
-let peak_m7_ua = 1e6*vecmax(abs(@n.xota.xm7.nsg13_lv_nmos[ids]))
-let peak_m8_ua = 1e6*vecmax(abs(@n.xota.xm8.nsg13_lv_nmos[ids]))
-let peak_m11_ua = 1e6*vecmax(abs(@n.xota.xm11.nsg13_lv_pmos[ids]))
-let peak_m13_ua = 1e6*vecmax(abs(@n.xota.xm13.nsg13_lv_nmos[ids]))
-
 * output common mode and cascode bias lines during the steps
 let outcm = 0.5*(v(outp) + v(outn))
 meas tran cm_start find outcm at=4.9n
@@ -82,44 +74,23 @@ let cm_excursion_mv = 1e3*max(cm_high - cm_start, cm_start - cm_low)
 let vbpc_dip_mv = 1e3*(vbpc_start - vbpc_low)
 let vbnc_dip_mv = 1e3*(vbnc_start - vbnc_low)
 
-* headroom at the clamp's peak on the rising edge, where Ma1, M1 and M0 carry the step
-let clamp_current = abs(@n.xota.xma1.nsg13_lv_pmos[ids])
-meas tran clamp_peak max clamp_current from=5n to=55n
-let near_peak = clamp_current - 0.999*clamp_peak
-meas tran t_peak when near_peak=0 rise=1 from=5n to=55n
-let clamp_vov = @n.xota.xma1.nsg13_lv_pmos[vgs] - @n.xota.xma1.nsg13_lv_pmos[vth]
-let pair_vov = @n.xota.xm1.nsg13_lv_nmos[vgs] - @n.xota.xm1.nsg13_lv_nmos[vth]
-let tail_vov = @n.xota.xm0.nsg13_lv_nmos[vgs] - @n.xota.xm0.nsg13_lv_nmos[vth]
-meas tran clamp_vth find @n.xota.xma1.nsg13_lv_pmos[vth] at=t_peak
-meas tran clamp_vov_peak find clamp_vov at=t_peak
-meas tran pair_vov_peak find pair_vov at=t_peak
-meas tran tail_vov_peak find tail_vov at=t_peak
-meas tran vcmi_peak find v(vcmi) at=t_peak
-let clamp_peak_ua = 1e6*clamp_peak
-let clamp_vth_mv = 1e3*clamp_vth
-let clamp_vov_peak_mv = 1e3*clamp_vov_peak
-let pair_vov_mv = 1e3*pair_vov_peak
-let tail_vov_mv = 1e3*tail_vov_peak
-let vcmi_mv = 1e3*vcmi_peak
+* headroom on the rising edge, where n1 falls to the clamp level and the
+* tail node must stay above the tail's saturation voltage
+meas tran fold_min min v(xota.n1) from=5n to=55n
+let near_min = v(xota.n1) - fold_min - 1m
+meas tran t_fold_min when near_min=0 fall=1 from=5n to=55n
+meas tran tail_at_fold_min find v(xota.tail) at=t_fold_min
+let clamp_vsg_peak_mv = 1e3*(v(vdd)[0] - fold_min)
+let tail_at_peak_mv = 1e3*tail_at_fold_min
 
 echo "slew_rise_vus = $&slew_rise_vus"
 echo "slew_fall_vus = $&slew_fall_vus"
 echo "settle_rise_ns = $&settle_rise_ns"
 echo "settle_fall_ns = $&settle_fall_ns"
-echo "peak_m5_ua = $&peak_m5_ua"
-echo "peak_m6_ua = $&peak_m6_ua"
-echo "peak_m7_ua = $&peak_m7_ua"
-echo "peak_m8_ua = $&peak_m8_ua"
-echo "peak_m11_ua = $&peak_m11_ua"
-echo "peak_m13_ua = $&peak_m13_ua"
 echo "cm_excursion_mv = $&cm_excursion_mv"
 echo "vbpc_dip_mv = $&vbpc_dip_mv"
 echo "vbnc_dip_mv = $&vbnc_dip_mv"
-echo "clamp_peak_ua = $&clamp_peak_ua"
-echo "clamp_vth_mv = $&clamp_vth_mv"
-echo "clamp_vov_peak_mv = $&clamp_vov_peak_mv"
-echo "pair_vov_mv = $&pair_vov_mv"
-echo "tail_vov_mv = $&tail_vov_mv"
-echo "vcmi_mv = $&vcmi_mv"
+echo "clamp_vsg_peak_mv = $&clamp_vsg_peak_mv"
+echo "tail_at_peak_mv = $&tail_at_peak_mv"
 .endc
 .end

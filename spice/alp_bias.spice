@@ -8,56 +8,56 @@
 XMN0 x0 x0 vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u $ 20 uA master
 XMN0c iref iref x0 vss sg13_lv_nmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u $ sets the Vds of the mirrors
 
-* vbp, a fold-source replica at It/11.25
+* vbp, a fold-source replica at It/12.5
 XMN1 y1n x0 vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u $ 20 uA, as MN0
 XMN1c vbp iref y1n vss sg13_lv_nmos w=16u l=2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u $ as MN0c
-XMP1 y1 vbp vdd vdd sg13_lv_pmos w=40u l=0.7u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u $ 4 units of M3, 20 uA against 225 uA
-XMP1c vbp vbpc y1 vdd sg13_lv_pmos w=240u l=0.35u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u $ M5 density, holds y1 at the fold level
+XMP1 y1 vbp vdd vdd sg13_lv_pmos w=40u l=0.7u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u $ 4 units of M3, 20 uA against 250 uA
+XMP1c vbp vbpc y1 vdd sg13_lv_pmos w=240u l=0.45u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u $ M5 density, holds y1 at the fold level
 
 * vbpc sets the fold drop D = vdd - n1
 * Two paths share the 2.5 uA of MN2. MPc alone would give D of about 0.2 V,
 * rising with temperature. MPx is a replica of the clamp diodes Ma1 and Ma2,
 * and MPxc of M5 at its density, so the MPx path takes the current over
 * wherever the clamp threshold is low (fast and hot) and holds D there near
-* the replica's Vsg at 30 nA/um, which keeps the clamps 0.12 V or more under
-* threshold at rest.
+* the replica's Vsg at 60 nA/um. At fast_hot that is D = 0.155 V, which
+* leaves M3 saturated and the clamps 90 mV under threshold at rest.
 XMN2 vbpc x0 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2.5 uA
 XMPc vbpc vbpc vdd vdd sg13_lv_pmos w=0.45u l=0.5u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ narrow, Vsg of M5 plus 0.2 V at 125 C
-XMPx yx yx vdd vdd sg13_lv_pmos w=80u l=0.3u ng=32 as=15.57p ad=15.57p ps=94.96u pd=94.96u $ 32 clamp units
-XMPxc vbpc vbpc yx vdd sg13_lv_pmos w=30u l=0.35u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ M5 density at 2.5 uA
+XMPx yx yx vdd vdd sg13_lv_pmos w=40u l=0.2u ng=16 as=7.975p ad=7.975p ps=48.88u pd=48.88u $ 16 clamp units
+XMPxc vbpc vbpc yx vdd sg13_lv_pmos w=30u l=0.45u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u $ M5 density at 2.5 uA
 
 * vbnc
 XMP3 y3 vbp vdd vdd sg13_lv_pmos w=20u l=0.7u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u $ 10 uA, M3 density
-XMP3c vbnc vbpc y3 vdd sg13_lv_pmos w=120u l=0.35u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u $ M5 density
+XMP3c vbnc vbpc y3 vdd sg13_lv_pmos w=120u l=0.45u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u $ M5 density
 XMNc vbnc vbnc vss vss sg13_lv_nmos w=3.53u l=2u ng=1 as=1.2p ad=1.2p ps=7.74u pd=7.74u $ Vgs of M7 plus 0.2 V at 125 C
 
 * vbn, a sink replica at 20 uA
 XMP4 y4 vbp vdd vdd sg13_lv_pmos w=40u l=0.7u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u $ 20 uA
-XMP4c vbn vbpc y4 vdd sg13_lv_pmos w=240u l=0.35u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u $ M5 density
+XMP4c vbn vbpc y4 vdd sg13_lv_pmos w=240u l=0.45u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u $ M5 density
 XMN4c vbn vbnc x4 vss sg13_lv_nmos w=64u l=2u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u $ M7 density
 XMN4 x4 vbn vss vss sg13_lv_nmos w=64u l=4u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u $ M9a density
 
 * vbtail, a tail replica whose drain sits near the real tail level
 XMP6 y6 vbp vdd vdd sg13_lv_pmos w=40u l=0.7u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u $ 20 uA
-XMP6c vbtail vbpc y6 vdd sg13_lv_pmos w=240u l=0.35u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u $ M5 density
+XMP6c vbtail vbpc y6 vdd sg13_lv_pmos w=240u l=0.45u ng=24 as=47.1p ad=47.1p ps=259.4u pd=259.4u $ M5 density
 XMR6 vbtail vcmi t6 vss sg13_lv_nmos w=20u l=0.6u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u $ M1 density
-XMN6 t6 vbtail vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ M0 / 20
+XMN6 t6 vbtail vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ M0 / 22.5, 20 uA against 450 uA
 
 * vcmi, pair Vgs plus tail Vdsat plus margin
 XMP7 y7 vbp vdd vdd sg13_lv_pmos w=20u l=0.7u ng=2 as=5.3p ad=5.3p ps=31.06u pd=31.06u $ 10 uA
-XMP7c vcmi vbpc y7 vdd sg13_lv_pmos w=120u l=0.35u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u $ M5 density
+XMP7c vcmi vbpc y7 vdd sg13_lv_pmos w=120u l=0.45u ng=12 as=24.3p ad=24.3p ps=134.9u pd=134.9u $ M5 density
 XMNv vcmi vcmi vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ narrow diode
 
 * vbcm, a half-OTA replica at 1/5 with the same finger widths
 * The replica sink takes exactly It - Itail/2, so vbcm is the vcmfb level
 * that balances the real OTA, mirror errors included.
-XMPr nr vbp vdd vdd sg13_lv_pmos w=90u l=0.7u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u $ M3 / 5
-XMPrc vbcm vbpc nr vdd sg13_lv_pmos w=60u l=0.35u ng=6 as=12.9p ad=12.9p ps=72.58u pd=72.58u $ M5 / 5
+XMPr nr vbp vdd vdd sg13_lv_pmos w=100u l=0.7u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u $ M3 / 5
+XMPrc vbcm vbpc nr vdd sg13_lv_pmos w=60u l=0.45u ng=6 as=12.9p ad=12.9p ps=72.58u pd=72.58u $ M5 / 5
 XMRp nr vcmi tr vss sg13_lv_nmos w=40u l=0.6u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u $ M1 / 5
-XMRt tr vbtail vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u $ M0 / 10, carries what MRp carries
+XMRt tr vbtail vss vss sg13_lv_nmos w=9u l=1u ng=2 as=2.385p ad=2.385p ps=14.56u pd=14.56u $ M0 / 10, carries what MRp carries
 XMNrc vbcm vbnc sr vss sg13_lv_nmos w=16u l=2u ng=2 as=4.24p ad=4.24p ps=25.06u pd=25.06u $ M7 / 5
-XMNra sr vbn vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ M9a / 5
-XMNrb sr vbcm vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ M9b / 5
+XMNra sr vbn vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ M9a / 5
+XMNrb sr vbcm vss vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ M9b / 5
 
 * vcmo at vdd/2
 XR1 vdd vcmo vss rppd w=0.5u l=115u $ about 60 kohm, 10 uA at 1.2 V
