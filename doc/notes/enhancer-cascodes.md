@@ -1,51 +1,71 @@
-# Enhancer cascodes on vbpc and vbnc
+# Enhancer cascodes M11 to M14
 
-## What was seen
+M11 to M14 sit between the enhancer mirrors and the outputs. They keep the
+mirrors' rest conductance off the outputs and let the slewing current bypass
+M5 to M8, whose gates are fixed. The publication's enhancer has ten devices
+and drives the outputs directly. Its gates share vbpc and vbnc with M5 to M8.
 
-M11 to M14, the cascodes between the enhancer mirrors and the outputs, have
-their gates on vbpc and vbnc, the lines of the main cascodes. In the first cut
-(M11 320 / 0.13 um, M13 200 / 0.3 um, 1 pF on each line) a step pulled vbpc
-down by 29 mV and vbnc by 51 mV at fast_hot in `ota_slew`, and the lines
-recovered only near the end of p2.
+## Sizes
 
-## Cause
+With m = 3 and n = 4 the peaks in `ota_slew` are 250 to 350 uA through M11
+and 285 to 515 uA through M13 (device currents from a schematic run of the
+deck with the currents saved). M11 and M12 are 160 / 0.13 um and M13 and M14
+are 200 / 0.3 um, two thirds of the width they had for m = 5. The narrower
+devices carry less capacitance on j and k, which the stage sees as overshoot
+after a step (`extracted-settling.md`).
 
-During a step the sources of the active cascodes (j1, k1) move by 0.3 to
-0.5 V, and their gate-source capacitance kicks the bias lines, which are
-driven only by 2.5 to 10 uA diodes.
+## Keep-alive currents
 
-## Fix
+j and k float when the enhancer is off: Ma3 and Ma9 carry a fraction of a
+microamp, and M11 and M13 are deep in subthreshold. After a step those nodes
+return along a 1/t law, and their charge reaches the outputs. M15 and M16
+(two M3 fingers each, gate vbp) now push 10 uA into j1 and j2, and M17 and
+M18 (eight M9a fingers each, gate vbn) pull 10 uA out of k1 and k2. Each output
+gets 10 uA from one of M11, M12 and loses 10 uA through one of M13, M14, so
+the outputs see no net current, and the mismatch of the four devices is worth
+well under 0.1 mV of input offset.
 
-- 2 pF on vbpc and on vbnc in alp_bias (XCbpc, XCbnc, 37 x 37 um).
-- M11 and M12 are 240 / 0.13 um (31 um2 of gate, was 42 um2).
-- M13 and M14 grew to 300 / 0.3 um (90 um2, was 60 um2), because the pulling
-  mirror needs the Vds that a wider cascode leaves it, see below.
-- `ota_slew` prints `vbpc_dip_mv` and `vbnc_dip_mv`, the largest fall of each
-  line under its level before the first step.
+The cost is output resistance. M11 and M13 have a gm/gds of only about 20
+and 13, so each 5 uA of keep-alive current takes about 1 dB of gain at
+slow_hot (64.6 dB at 5 uA, 63.5 dB at 10 uA), and M5 at 0.45 um instead of
+0.35 um gives about 1 dB back. At full-scale output M11 and M13 leave saturation at
+slow_hot (Vds 0.12 and 0.10 V against Vdsat 0.15 and 0.14 V), which is part of
+the loss of gain at +-0.4 V (`output-swing.md`).
 
-`signoff sim signoff/alpfold.toml ota_slew --corner C`, schematic:
+## Bias lines during a step
 
-| corner | vbpc_dip_mv | vbnc_dip_mv | first cut vbpc / vbnc |
-|---|---|---|---|
-| tt | 0.65 | 9.07 | 6.5 / 25.1 |
-| slow_hot | 3.05 | 7.42 | 20.0 / 21.5 |
-| slow_cold | 0.53 | 10.91 | 2.1 / 21.1 |
-| fast_cold | 0.00 | 10.08 | 2.1 / 20.7 |
-| fast_hot | 9.66 | 8.81 | 28.9 / 51.3 |
+`signoff sim signoff/alpfold.toml ota_slew --corner C`, extracted:
+
+| corner | vbpc_dip_mv | vbnc_dip_mv |
+|---|---|---|
+| tt | 1.6 | 7.7 |
+| slow_hot | 2.2 | 5.3 |
+| slow_cold | 3.1 | 8.9 |
+| fast_cold | 2.1 | 9.2 |
+| fast_hot | 5.9 | 6.1 |
+
+The 2 pF on vbpc and vbnc (XCbpc, XCbnc) hold the lines within 10 mV.
 
 ## A separate bias line
 
-The shared lines also cost current at the peak. vbpc sits a fold drop plus
-Vsg5 under vdd, so Ma3 keeps vdd - vbpc - Vsg11, and vbnc sits an M9 Vds plus
-Vgs7 over ground, so Ma9 keeps vbnc - Vgs13. At the clamp's peak in
-`ota_slew` (measured on the same decks with the device values saved), Ma3 has
-0.07 to 0.11 V of Vds against a Vdsat of 0.20 to 0.27 V, and Ma9 0.05 to
-0.13 V against 0.16 to 0.26 V, at every corner. Both mirror outputs are in
-triode, which lowers m and n at the peak and makes the common-mode balance
-depend on the corner.
+The first resize left Ma3 and Ma9 in triode at the clamp's peak (0.07 to
+0.13 V of Vds), and a line about 0.2 V under vbpc for M11 and M12 and one
+about 0.15 V over vbnc for M13 and M14 was proposed. We tried it on the
+schematic with ideal level shifts from vbpc and vbnc inside the OTA:
 
-A gate line for M11 and M12 about 0.2 V under vbpc, and one for M13 and M14
-about 0.15 V over vbnc, would give both mirror outputs their saturation
-voltage, and would let M11 to M14 be about half as wide. That needs two new
-ports on alp_ota and alp_bias. They are not added here, and the decoupling
-above stands in meanwhile.
+| shift of the cascode gates | slew_vus tt / slow_hot | settle_ns tt / slow_hot | gain at +-0.4 V, slow_hot | final_error_mv, slow_hot |
+|---|---|---|---|---|
+| none | 205 / 178 | 18.1 / 23.2 | 56.6 dB | 2.89 |
+| 0.10 V and 0.075 V | 227 / 200 | 17.5 / 21.6 | 54.5 dB | 3.40 |
+| 0.20 V and 0.15 V | 237 / 212 | 17.4 / 20.8 | 53.0 dB | 4.19 |
+
+(`stage_step` and `ota_swing` with `--schematic`, on the design of attempt 1
+in `extracted-settling.md` before its bias replicas moved to 0.45 um.)
+
+The lines do what was hoped at the peak, but at rest the same shift puts j
+0.1 to 0.2 V lower, and with the output at +0.2 V M11 then has almost no Vds.
+At 1.08 V the rest level of j has only about 0.1 V above the high output, and
+the mirror output needs Vdsat at the peak, so one fixed gate cannot serve both
+ends of a 1000:1 current range. The function row at slow_hot would fail with
+the full shift, so the separate lines were not added and alp_ota keeps its
+ports.

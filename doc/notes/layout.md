@@ -15,33 +15,41 @@ The picture is made by `make layout-png` (`layout/plot_layout.py`).
 
 ## Floorplan
 
-The block is 60.8 um wide and 142.6 um tall. The NMOS rows sit in the lower
+The block is 68.1 um wide and 143.1 um tall. The NMOS rows sit in the lower
 half and the PMOS rows in one NWell above them, so that n1 and n2 only have to
 cross from the pair into the well. From the bottom up:
 
 | row | devices | pattern | dummies on |
 |---|---|---|---|
-| 1, 2 | M9a, M10a | common-centroid units over two rows | vss |
+| 1, 2 | M9a, M10a, M17, M18 | `.aBCCCCA.` over `.BDDDDAb.`, point symmetric | s1, vss and vss, s2 |
 | 3 | M9b, M10b | interleaved fingers | s1, s2 |
 | 4 | M7, M8 | one run each, mirrored | outn, outp |
 | 5 | M13, M14 | one run each, mirrored | outn, outp |
-| 6 | Ma7 with Ma8, Ma9 with Ma10 | interleaved units, two runs | vss |
+| 6 | Ma7, Ma9, Ma8, Ma10 | `ACBDDBCA` three times in one run | vss |
 | 7 | M0 | one run | vss |
-| 8, 9 | M1, M2 | ABBAA over BBAAB, point symmetric | tail |
-| 10, 11 | M3, M4 | interleaved, one single finger at each row end | n1, vdd and vdd, n2 |
-| 12 | Ma1, Ma3, Ma5 | CBCBACBCBC, Ma1 in the middle | vdd |
-| 13 | Ma2, Ma4, Ma6 | as row 12 | vdd |
+| 8, 9 | M1, M2 | `ABBAABBAAB` over `BAABBAABBA` | tail |
+| 10, 11 | M3, M4, M15, M16 | interleaved, M15 and M16 at opposite row ends | vdd |
+| 12 | Ma1, Ma3, Ma5 | 24 pairs in the ratio 1:3:4, centroids within a third of a pitch | vdd |
+| 13 | Ma2, Ma4, Ma6 | row 12 mirrored | vdd |
 | 14 | M11, M12 | one run each, mirrored | outp, outn |
 | 15 | M5, M6 | one run each, mirrored | outn, outp |
 
-Each run is one PCell with all its fingers in a shared diffusion. The PCell
-leaves the gates apart, so the script joins them with a poly bar and a Metal1
-bus above the activ (first gate net of the row) or below it (second gate net).
-A dummy finger has its gate tied to the strip beside it, so its gate, drain and
-source are on one net and LVS drops it. Where the finger counts allow it, a row
-ends on a rail or an output, so the dummies do not load the fold nodes or the
-enhancer nodes. M3 and M4 have 25 fingers each, so each of their rows has one
-single finger at an end, and n1 and n2 each carry one dummy.
+In a pattern an upper-case letter is two fingers around a drain, a lower-case
+letter one finger and a dot a dummy. Each run is one PCell with all its fingers
+in a shared diffusion. The PCell leaves the gates apart, so the script joins
+them with a poly bar and a Metal1 bus above the activ (first gate net of the
+row) or below it (second gate net). A dummy finger has its gate tied to the
+strip beside it, so its gate, drain and source are on one net and LVS drops it.
+
+Devices that share a source and a finger size share a run. The keep-alive
+sources M15 and M16 are fingers of the M3 unit, so they sit in the fold-source
+rows, and the keep-alive sinks M17 and M18 are fingers of the M9a unit in the
+sink rows. The 1:1 pulling mirrors Ma7:Ma9 and Ma8:Ma10 share one run on vss,
+interdigitated so that each mirror's two devices have the same centroid. The
+1:m:n mirror rows of Ma1, Ma3 and Ma5 cannot be exactly common-centroid with
+three pairs of Ma1, so the pattern was chosen by search for the smallest
+centroid error (Ma1 at 11.33, Ma3 at 11.56, Ma5 at 11.5 pair pitches, centre
+11.5) with no three equal pairs in a row.
 
 The cascode pairs (M5 and M6, M7 and M8, M11 and M12, M13 and M14) have
 sources of their own and cannot share a diffusion, so each device is one run
@@ -65,13 +73,13 @@ others).
 | n1, n2, tail | 1.0 um | 1.0 um |
 | others | 0.6 um | 0.5 um |
 
-Tracks are narrowed to fit a row, down to 0.3 um in the 2 um sink rows. The
-outputs and the enhancer nets carry up to about 0.9 mA during a step, so their
+Tracks are narrowed to fit a row, down to 0.3 um in the narrow rows. The
+outputs and the enhancer nets carry up to about 0.55 mA during a step, so their
 Metal3 trunks are kept at 1.5 to 2 um.
 
 Substrate ties (ptap1) run across the block between the NMOS rows and NWell
 ties (ntap1, 1 um tall for the nBuLay it draws) between the PMOS rows. Every
-row touches a tie strip, and the farthest N+ point lies 11.1 um from a tie
+row touches a tie strip, and the farthest N+ point lies 9.35 um from a tie
 (`make rules`).
 
 ## Results
@@ -82,14 +90,23 @@ From `signoff run signoff/alpfold_ota.toml` on this layout:
 |---|---|
 | DRC | no error |
 | LVS | match |
-| area (alp_ota.area_um2) | 8667 um2 |
-| wiring capacitance (alp_ota.wiring_fF) | 977 fF |
+| area (alp_ota.area_um2) | 9739 um2 |
+| wiring capacitance (alp_ota.wiring_fF) | 1313 fF |
+| dc_gain, extracted | 63.49 dB at slow_hot, up to 71.36 dB at fast_cold |
+| planted LVS fault (pair_drain) | caught |
 
-The largest wiring loads are on the outputs (150 fF each), n1 and n2 (95 fF),
-s1 and s2 (81 to 83 fF) and j1 and j2 (65 and 71 fF). The j and p nets of the
-second half are a little heavier (71 against 65 fF, 52 against 44 fF) because
-the Ma2 row sits above the Ma1 row.
+The run ends in FAIL only because `alpfold_ota:spec:dc_gain` still stands in
+`signoff/pending` although nothing fails under it.
 
-The row of this configuration (dc_gain on ota_open) does not run on the drawn
-OTA, see `ota-open-extracted.md`. How the stage settles with the drawn OTA is
-in `extracted-settling.md`.
+The largest wiring loads are on n1 and n2 (176 and 171 fF, a third of it to
+vdd from the alternating strips of M3), the outputs (141 and 136 fF), s1 and
+s2 (89 and 93 fF) and k1 and k2 (83 and 86 fF). The block grew from 8667 to
+9739 um2 against the first layout, mostly because the sink rows now carry the
+keep-alive sinks at L = 4 um and set the width.
+
+Extracted against schematic, the small-signal capacitance at rest grows from
+812 to 1070 fF on n1, 107 to 169 fF on p1, 175 to 301 fF on j1 and 218 to
+376 fF on k1 (an ac current probe on each node in the ota_open deck at tt,
+before the last resize of M11 to M14). The kit's model adds capacitance per
+finger and the extraction lists every finger, which explains most of it. How
+the stage settles with the drawn OTA is in `extracted-settling.md`.

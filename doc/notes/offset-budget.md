@@ -22,7 +22,7 @@ total within that.
 
 Schematic, sigma of `vos_mv` over 200 seeds.
 
-| group | first cut, 27 C | first cut, 125 C | now, 27 C | now, 125 C | now, fast_hot |
+| group | first cut, 27 C | first cut, 125 C | first resize, 27 C | first resize, 125 C | first resize, fast_hot |
 |---|---|---|---|---|---|
 | pair M1, M2 | 0.794 mV | 0.802 mV | 0.512 mV | 0.520 mV | 0.526 mV |
 | tail M0 | 0 | 0 | 0 | 0 | |
@@ -37,10 +37,28 @@ Schematic, sigma of `vos_mv` over 200 seeds.
 At fast_hot and 125 C the first cut had 1.40 mV in all, 0.99 mV of it from
 the enhancer's rest currents. The first 30 seeds alone, the sample size of the
 stage's offset row, give 0.515 mV (tt, 27 C), 0.561 mV (tt, 125 C) and
-0.573 mV (fast_hot, 125 C) for the design now.
+0.573 mV (fast_hot, 125 C) for the first resize.
 
 The tail and the bias reach both halves alike, so they add no differential
 offset.
+
+## Second round
+
+The second round changed the tail (450 uA), the fold sources (500 / 0.7 um),
+M5 and M6 (0.45 um), the sink split, the enhancer units and m, and added the
+keep-alive devices M15 to M18. The pair and the length of M3 stayed, so the
+budget above still holds its shape. Only the totals were rerun, with the same
+method on `signoff sim signoff/alpfold.toml ota_open --corner tt` and
+`--corner fast_hot` with `--schematic`:
+
+| case | sigma of vos_mv, 200 seeds | first 30 seeds | first resize |
+|---|---|---|---|
+| tt, 27 C | 0.563 mV | 0.525 mV | 0.566 mV |
+| tt, 125 C | 0.596 mV | 0.573 mV | 0.603 mV |
+| fast_hot, 125 C | 0.606 mV | 0.585 mV | 0.615 mV |
+
+The OTA stays within its 0.65 mV budget at every case. The group shares of
+the second round were not rerun.
 
 ## What was changed
 

@@ -18,23 +18,24 @@ too.
 
 ## Fix
 
-Not fixed here. The deck belongs to the OTA, and the rest current has to come
-from a bench that keeps the OTA a schematic, or from a quantity that survives
-extraction. Until then `alpfold_ota:spec:dc_gain` stands in `signoff/pending`.
+ota_open now reads the clamp margin from a replica clamp unit in the bench
+and the fold-node voltages, which keep their names in the extracted netlist,
+and prints no device value. ota_slew keeps its slews, settling times, common
+mode and bias-line dips and the node-voltage headroom figures. The device
+currents and thresholds that the notes quote come from the same decks with
+those values saved, run with `--schematic` outside the repository.
 
-To see that the drawn OTA itself is sound, we ran the same deck with the seven
-rest-current lines taken out, from a copy outside the project, through a copy
-of `signoff/alpfold_ota.toml` that points at it
-(`signoff run CONFIG --only spec`, extracted, every corner):
+`signoff run signoff/alpfold_ota.toml` now gives the dc_gain row on the drawn
+OTA at every corner:
 
 | corner | gain_db, extracted | gain_db, schematic |
 |---|---|---|
-| tt | 63.45 | 63.45 |
-| slow_hot | 57.86 | 57.9 |
-| slow_cold | 62.47 | 62.5 |
-| fast_cold | 66.64 | 66.6 |
-| fast_hot | 77.46 | 77.5 |
+| tt | 68.13 | 68.13 |
+| slow_hot | 63.49 | 63.49 |
+| slow_cold | 67.71 | 67.71 |
+| fast_cold | 71.36 | 71.36 |
+| fast_hot | 64.98 | 64.98 |
 
-The schematic column is the whole sign-off run of the first cut. Layout does
-not move the DC gain, and slow_hot misses 60 dB by the same margin as the
-schematic, which the OTA sizing has to recover.
+The schematic column is `signoff sim signoff/alpfold.toml ota_open --corner C
+--schematic`. The run ends in FAIL only because the pending row
+`alpfold_ota:spec:dc_gain` is still listed and nothing fails under it.

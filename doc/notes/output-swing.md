@@ -23,13 +23,13 @@ Every device of the four-high stack now runs near weak inversion, so its
 saturation voltage at 125 C is about 0.15 V, and the wide-swing bias places
 each source about 0.17 to 0.2 V under the rail at slow_hot.
 
-| device | first cut | now | Vds at slow_hot, zero output |
-|---|---|---|---|
-| M3, M4 fold source | 250 / 1 um, 250 uA | 450 / 0.7 um, 225 uA | 0.20 V |
-| M5, M6 PMOS cascode | 100 / 0.7 um, 50 uA | 300 / 0.35 um, 25 uA | 0.34 V |
-| M7, M8 NMOS cascode | 40 / 2 um, 50 uA | 80 / 2 um, 25 uA | 0.34 V |
-| M9a, M10a sink on vbn | 20 / 4 um | 40 / 4 um, 12.5 uA | 0.20 V |
-| M9b, M10b sink on vcmfb | 10 / 2 um | 10 / 1 um, 12.5 uA | 0.20 V |
+| device | first cut | first resize | now | Vds at slow_hot, zero output |
+|---|---|---|---|---|
+| M3, M4 fold source | 250 / 1 um, 250 uA | 450 / 0.7 um, 225 uA | 500 / 0.7 um, 250 uA | 0.22 V |
+| M5, M6 PMOS cascode | 100 / 0.7 um, 50 uA | 300 / 0.35 um, 25 uA | 300 / 0.45 um, 25 uA | 0.32 V |
+| M7, M8 NMOS cascode | 40 / 2 um, 50 uA | 80 / 2 um, 25 uA | 80 / 2 um, 25 uA | 0.34 V |
+| M9a, M10a sink on vbn | 20 / 4 um | 40 / 4 um, 12.5 uA | 20 / 4 um, 6.25 uA | 0.21 V |
+| M9b, M10b sink on vcmfb | 10 / 2 um | 10 / 1 um, 12.5 uA | 15 / 1 um, 18.75 uA | 0.21 V |
 
 The cascode current Ic = It - Itail/2 was cut from 50 to 25 uA. That doubles
 the output resistance of the lower stack and was worth about 3.5 dB. The pair
@@ -40,29 +40,46 @@ mode stays at vdd/2, so nothing was asked of the vcmo divider.
 
 ## Results
 
-`signoff sim signoff/alpfold.toml ota_swing --corner C`, schematic. The bench
-shifts the DC feedback so that the differential output sits at the given value
-and reads the open-loop gain there (both signs agree to 0.01 dB).
+`signoff sim signoff/alpfold.toml ota_swing --corner C`. The bench shifts the
+DC feedback so that the differential output sits at the given value and reads
+the open-loop gain there (both signs agree to 0.01 dB). The first three
+columns are the design now. Extracted and schematic agree within 0.01 dB.
 
-| corner | 0 V | +-0.2 V | +-0.4 V | first cut at 0 / +-0.4 V |
-|---|---|---|---|---|
-| tt | 68.5 dB | 68.2 dB | 66.7 dB | 63.5 / 59.5 dB |
-| slow_hot | 64.4 dB | 63.6 dB | 57.4 dB | 57.9 / 38.6 dB |
-| slow_cold | 67.5 dB | 67.0 dB | 64.9 dB | 62.5 / 58.6 dB |
-| fast_cold | 71.4 dB | 71.2 dB | 70.5 dB | 66.6 / 64.9 dB |
-| fast_hot | 64.4 dB | 64.2 dB | 63.5 dB | 77.5 / 75.0 dB |
+| corner | 0 V | +-0.2 V | +-0.4 V | first resize, 0 / +-0.4 V | first cut, 0 / +-0.4 V |
+|---|---|---|---|---|---|
+| tt | 68.1 dB | 67.8 dB | 66.1 dB | 68.5 / 66.7 dB | 63.5 / 59.5 dB |
+| slow_hot | 63.5 dB | 62.7 dB | 55.1 dB | 64.4 / 57.4 dB | 57.9 / 38.6 dB |
+| slow_cold | 67.7 dB | 67.2 dB | 64.8 dB | 67.5 / 64.9 dB | 62.5 / 58.6 dB |
+| fast_cold | 71.4 dB | 71.1 dB | 70.4 dB | 71.4 / 70.5 dB | 66.6 / 64.9 dB |
+| fast_hot | 65.0 dB | 64.8 dB | 64.3 dB | 64.4 / 63.5 dB | 77.5 / 75.0 dB |
 
-`ota_open` gives the same zero-output figures (`gain_db`). The held error of
-the full-scale steps (`stage_step`, `final_error_mv`) is now 2.88 mV at
-slow_hot against 12.2 mV, and at most 3.65 mV at the other corners.
+`ota_open` gives the same zero-output figures (`gain_db`), and
+`signoff run signoff/alpfold_ota.toml` holds the extracted one at 60 dB or
+more (63.49 dB at slow_hot). The held error of the full-scale steps
+(`stage_step`, `final_error_mv`, extracted) is 3.52 mV at slow_hot and at most
+3.77 mV at the other corners.
 
 At the crossing of fast silicon, 125 C and 1.08 V
-(`--corner fast_hot --at vdd=1.08`) the gain is 61.5 dB at zero and 55.2 dB
-at +-0.4 V.
+(`--corner fast_hot --at vdd=1.08`) the first resize gave 61.5 dB at zero and
+55.2 dB at +-0.4 V. That crossing was not rerun this round.
 
-## Open point
+## Limit missed
 
-The gain at +-0.4 V stays near 57 dB at slow_hot, 3 dB under the 60 dB that
-would make the held error at full scale negligible. More would need a lower
-cascode current or wider devices on the fold nodes, which cost slewing and
-phase margin.
+The gain at +-0.4 V is meant to stay at 56 dB or more, and it is 55.1 dB at
+slow_hot. At +0.4 V the cascodes on the squeezed side (M6 at 0.118 V, M7 at
+0.142 V) and the enhancer cascodes (M11 at 0.124 V, M13 at 0.097 V) are all
+just under their Vdsat of 0.14 to 0.16 V (device values from a schematic run
+of the ota_swing deck at that output). The second round costs 2.3 dB against
+the first resize, mostly through the keep-alive branches and the larger tail.
+Attempts, `ota_swing --corner slow_hot --schematic`, gain at +-0.4 V:
+
+| attempt | change from the design now | gain at +-0.4 V |
+|---|---|---|
+| 1 | keep-alive 5 uA instead of 10 uA | 55.86 dB |
+| 2 | MPc 0.55 um wide, D about 10 mV lower | 55.77 dB |
+| 3 | M13 and M14 at 0.4 um, M11 and M12 at 0.18 um | 55.15 dB |
+| 4 | M5 and M6 (and the bias replicas of M5) at 0.4 um | 54.92 dB |
+
+Attempt 1 would cost 1.1 ns of settling at slow_hot (extracted 30.5 ns with
+5 uA), so the design keeps 10 uA. The function row, which this gain serves,
+holds at slow_hot with 3.52 mV against 4 mV.

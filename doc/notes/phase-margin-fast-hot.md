@@ -22,17 +22,25 @@ so the fold-node pole did not move down.
 
 ## Results
 
-`signoff sim signoff/alpfold.toml stage_loop --corner C`, schematic.
+`signoff sim signoff/alpfold.toml stage_loop --corner C`, extracted OTA and
+schematic (`--schematic`), design of the second round.
 
-| corner | pm_deg | pm_hold_deg | cmfb_pm_deg | crossover (p2) |
-|---|---|---|---|---|
-| tt | 73.4 | 78.7 | 106.9 | 46.6 MHz |
-| slow_hot | 72.9 | 77.1 | 107.7 | 31.1 MHz |
-| slow_cold | 71.3 | 76.6 | 106.2 | 58.5 MHz |
-| fast_cold | 70.9 | 77.7 | 106.5 | 63.5 MHz |
-| fast_hot | 69.7 | 74.6 | 109.9 | 34.0 MHz |
+| corner | pm_deg ext | pm_deg sch | pm_hold_deg ext | pm_hold_deg sch | cmfb_pm_deg ext | crossover in p2, ext |
+|---|---|---|---|---|---|---|
+| tt | 68.2 | 70.3 | 77.0 | 76.7 | 104.0 | 44.1 MHz |
+| slow_hot | 67.9 | 70.1 | 75.5 | 75.8 | 104.8 | 31.9 MHz |
+| slow_cold | 65.4 | 67.9 | 75.5 | 75.2 | 104.1 | 53.1 MHz |
+| fast_cold | 65.5 | 67.4 | 76.5 | 76.0 | 103.6 | 59.0 MHz |
+| fast_hot | 64.7 | 67.8 | 73.4 | 74.1 | 103.8 | 39.0 MHz |
 
-Every differential margin is 64 degrees or more, which keeps 4 degrees over
-the 60-degree rows for the layout. At the
-crossing of fast silicon, 125 C and 1.08 V (`--corner fast_hot --at vdd=1.08`)
-the margins are 71.7 and 76.5 degrees.
+Every differential margin on the extracted OTA is 64.7 degrees or more
+against the 60-degree rows and the 62 degrees we keep for them. The drawn OTA
+costs 2 to 3 degrees against its schematic. The larger tail of this round
+(450 uA) raised the crossovers by a few percent and took about 3 degrees
+from the first resize's schematic margins (69.7 to 73.4 degrees).
+
+The enhancer at rest on fast silicon still adds transconductance through the
+fold nodes. With the clamp unit at 0.13 um and its replica cut from 32 to
+8 units, the rest current at fast_hot reached 12 uA and the OTA's unity-gain
+frequency there (`ota_open`, `ugf_hz`, schematic) rose from 70 to 119 MHz,
+which is why the replica holds D at 0.155 V and not higher.
