@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 JOBS ?= 3
 
-.PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady clean
+.PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady crossings clean
 
 # main bench at tt, figures printed
 stage: setup
@@ -41,6 +41,12 @@ levels: setup
 
 steady: setup
 	$(PYTHON) benches/steady.py --jobs $(JOBS)
+
+# each block's shortest bench at the crossings of the ranges, results in build/crossings
+CROSSING_BENCHES := ota_open ota_swing clkgen tgate_ron stage_loop stage_step
+crossings: setup layout
+	signoff sim -j $(JOBS) crossings/alpfold_crossings.toml $(CROSSING_BENCHES) --corner slow_cold,slow_fast_passives,fast_slow_passives --out build/crossings/passives
+	signoff sim -j $(JOBS) signoff/alpfold.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.08 --out build/crossings/fast_low
 
 clean:
 	rm -rf build
