@@ -4,6 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 JOBS ?= 3
+LEVELS_FLAGS ?=
 
 .PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady clean
 
@@ -37,7 +38,7 @@ pending:
 
 # long runs outside CI, JOBS simulations at a time
 levels: setup
-	$(PYTHON) benches/levels.py --jobs $(JOBS)
+	$(PYTHON) benches/levels.py --jobs $(JOBS) $(LEVELS_FLAGS)
 
 steady: setup
 	$(PYTHON) benches/steady.py --jobs $(JOBS)

@@ -1,4 +1,4 @@
-clkgen: clock generator driving its real switch load, phase gaps and supply current
+clkgen: clock generator driving its real switch load, phase gaps, turn-off order of the p2e switches and supply current
 Vdd vdd 0 {vdd}
 Vsense vdd vddclk 0
 
@@ -8,8 +8,11 @@ Rclock clksrc clk 50
 
 Xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vddclk 0 alp_clkgen
 
-* switch channels held at mid-rail
-Vmid midsrc 0 {vdd/2}
+* switch channels held at vcmi, where x and C3's left plate sit, because the turn-off levels of the
+* p2e switches depend on it
+Iref 0 iref 20u
+Xbias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Emid midsrc 0 vcmi 0 1
 Rmid midsrc mid 100
 Cmid mid 0 10p
 
@@ -20,8 +23,8 @@ XS6a mid mid p1 p1b vdd 0 alp_tgate_ref
 XS6b mid mid p1 p1b vdd 0 alp_tgate_ref
 XS6oa mid mid p1 p1b vdd 0 alp_tgate_ref
 XS6ob mid mid p1 p1b vdd 0 alp_tgate_ref
-XS7a mid mid p1 p1b vdd 0 alp_tgate_loop
-XS7b mid mid p1 p1b vdd 0 alp_tgate_loop
+XS7a mid mid p1 p1b vdd 0 alp_tgate_ref
+XS7b mid mid p1 p1b vdd 0 alp_tgate_ref
 XC1a mid mid p1 p1b vdd 0 alp_tgate_ref
 XC1b mid mid p1 p1b vdd 0 alp_tgate_ref
 XC1c mid mid p1 p1b vdd 0 alp_tgate_ref
@@ -48,7 +51,7 @@ XS5b mid mid p2e p2eb vdd 0 alp_tgate_loop
 XS8a mid mid p2e p2eb vdd 0 alp_tgate_ref
 XS8b mid mid p2e p2eb vdd 0 alp_tgate_ref
 
-* p0: S9, loop size, in both gaps
+* p0: S9, loop size, once a period
 XS9 mid mid p0 p0b vdd 0 alp_tgate_loop
 
 * phase wiring
@@ -81,15 +84,17 @@ set nodes = ( p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b xclkgen.ckn xclkgen.ck xclk
 + xclkgen.p1pre xclkgen.p1bpre xclkgen.p1epre xclkgen.p1ebpre xclkgen.q1b xclkgen.off1 xclkgen.gap1a
 + xclkgen.off1d xclkgen.p1doneb xclkgen.p1done xclkgen.sb xclkgen.s xclkgen.pulsea xclkgen.pulseb
 + xclkgen.sdb xclkgen.sd xclkgen.p0sb xclkgen.p2done xclkgen.shb xclkgen.sh xclkgen.pulseha
-+ xclkgen.pulsehb xclkgen.sdhb xclkgen.p0hb xclkgen.p0n xclkgen.p0nb xclkgen.p0pre xclkgen.p0bpre
++ xclkgen.pulsehb xclkgen.sdhb xclkgen.p0n xclkgen.p0nb xclkgen.p0pre xclkgen.p0bpre
 + xclkgen.q0b xclkgen.off0 xclkgen.gap0a xclkgen.off0d xclkgen.p0doneb xclkgen.en2b xclkgen.en2
 + xclkgen.late2a xclkgen.en2d xclkgen.lat2b xclkgen.lat2 xclkgen.e2b xclkgen.e2 xclkgen.p2pre
 + xclkgen.p2bpre xclkgen.p2epre xclkgen.p2ebpre xclkgen.q2b xclkgen.off2 xclkgen.gap2a xclkgen.off2d
 + xclkgen.p2doneb xclkgen.xen1.mid1 xclkgen.xen1.mid2 xclkgen.xlat1.mid xclkgen.xe1.mid
-+ xclkgen.xoff1.mid xclkgen.xdone1.mid xclkgen.xs.mid xclkgen.xp0s.mid xclkgen.xsh.mid xclkgen.xp0h.mid
-+ xclkgen.xp0n.mid xclkgen.xoff0.mid xclkgen.xdone0.mid xclkgen.xen2.mid1 xclkgen.xen2.mid2
-+ xclkgen.xlat2.mid xclkgen.xe2.mid xclkgen.xoff2.mid xclkgen.xdone2.mid )
-save vdd clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b i(Vsense)
++ xclkgen.xoff1.mid xclkgen.xdone1.mid xclkgen.xs.mid xclkgen.xp0s.mid xclkgen.xsh.mid
++ xclkgen.xoff0.mid xclkgen.xdone0.mid xclkgen.xen2.mid1 xclkgen.xen2.mid2
++ xclkgen.xlat2.mid xclkgen.xe2.mid xclkgen.xoff2.mid xclkgen.xdone2.mid xclkgen.p2es xclkgen.xp2eba.mid )
+save vdd clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b i(Vsense) mid
+save @n.xs4a.xmn.nsg13_lv_nmos[vth] @n.xs4a.xmp.nsg13_lv_pmos[vth]
+save @n.xs8a.xmn.nsg13_lv_nmos[vth] @n.xs8a.xmp.nsg13_lv_pmos[vth]
 foreach node $nodes
   save $node
 end
@@ -100,7 +105,7 @@ let lo = 0.1*vd
 let hi = 0.9*vd
 let half = 0.5*vd
 
-* the phase gaps are measured on clkgen.dat by benches/measure.py
+* the phase gaps and the turn-off order are measured on clkgen.dat by benches/measure.py
 
 * delays from the clk pin at mid-rail to each phase at mid-rail
 meas tran clk_rise when v(clk)=$&half rise=1 td=120n
@@ -109,8 +114,6 @@ meas tran p1e_fall when v(p1e)=$&half fall=1 td=120n
 meas tran p1_fall when v(p1)=$&half fall=1 td=120n
 meas tran p0_rise when v(p0)=$&half rise=1 td=120n
 meas tran p0_fall when v(p0)=$&half fall=1 td=120n
-meas tran p0h_rise when v(p0)=$&half rise=1 td=170n
-meas tran p0h_fall when v(p0)=$&half fall=1 td=170n
 meas tran p2_rise when v(p2)=$&half rise=1 td=120n
 meas tran p2e_rise when v(p2e)=$&half rise=1 td=120n
 meas tran p2e_fall when v(p2e)=$&half fall=1 td=170n
@@ -124,8 +127,6 @@ let delay_clk_p1e_fall_ns = (p1e_fall - clk_rise)*1e9
 let delay_clk_p1_fall_ns = (p1_fall - clk_rise)*1e9
 let delay_clk_p0_rise_ns = (p0_rise - clk_rise)*1e9
 let p0_width_ns = (p0_fall - p0_rise)*1e9
-let delay_clk_p0h_rise_ns = (p0h_rise - clk_fall)*1e9
-let p0h_width_ns = (p0h_fall - p0h_rise)*1e9
 let delay_clk_p2_rise_ns = (p2_rise - clk_rise)*1e9
 let delay_clk_p2e_rise_ns = (p2e_rise - clk_rise)*1e9
 let delay_clk_p2e_fall_ns = (p2e_fall - clk_fall)*1e9
@@ -139,8 +140,6 @@ echo "delay_clk_p1e_fall_ns = $&delay_clk_p1e_fall_ns"
 echo "delay_clk_p1_fall_ns = $&delay_clk_p1_fall_ns"
 echo "delay_clk_p0_rise_ns = $&delay_clk_p0_rise_ns"
 echo "p0_width_ns = $&p0_width_ns"
-echo "delay_clk_p0h_rise_ns = $&delay_clk_p0h_rise_ns"
-echo "p0h_width_ns = $&p0h_width_ns"
 echo "delay_clk_p2_rise_ns = $&delay_clk_p2_rise_ns"
 echo "delay_clk_p2e_rise_ns = $&delay_clk_p2e_rise_ns"
 echo "delay_clk_p2e_fall_ns = $&delay_clk_p2e_fall_ns"
@@ -180,6 +179,25 @@ meas tran idd_clk avg i(Vsense) from=125n to=225n
 let idd_clk_ua = idd_clk*1e6
 echo "idd_clk_ua = $&idd_clk_ua"
 
-wrdata clkgen.dat p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b
+* turn-off levels of the p2e switches, the NMOS half under vcmi + Vtn and the PMOS half over vcmi - |Vtp|,
+* from the loop or reference size that turns off later for NMOS and earlier for PMOS
+* The levels are taken once, at the quiet end of the record. At fast_cold the PMOS level sits only
+* about 30 mV over ground, so the few millivolts that the edges kick into vcmi and vth would otherwise
+* read as a crossing.
+let last = length(time) - 1
+let vtn_loop = @n.xs4a.xmn.nsg13_lv_nmos[vth][last]
+let vtn_ref = @n.xs8a.xmn.nsg13_lv_nmos[vth][last]
+let vtp_loop = abs(@n.xs4a.xmp.nsg13_lv_pmos[vth][last])
+let vtp_ref = abs(@n.xs8a.xmp.nsg13_lv_pmos[vth][last])
+let vcmi_v = v(mid)[last]
+let nmos_level = vcmi_v + min(vtn_loop, vtn_ref)
+let pmos_level = vcmi_v - max(vtp_loop, vtp_ref)
+let nmos_off = 0*time + nmos_level
+let pmos_off = 0*time + pmos_level
+echo "vcmi_v = $&vcmi_v"
+echo "nmos_off_v = $&nmos_level"
+echo "pmos_off_v = $&pmos_level"
+
+wrdata clkgen.dat p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b nmos_off pmos_off
 .endc
 .end

@@ -75,11 +75,13 @@ def parse_levels(text):
     return {name: found[name] for name in LEVELS}
 
 
-def simulate(run, out):
+def simulate(run, out, schematic):
     folder = out / run.name
     command = ["signoff", "sim", "-j", "1", CONFIG, "stage_levels", "--corner", run.corner, "--out", str(folder)]
     if run.extra:
         command += ["--at", f"temp={run.temp:g}"]
+    if schematic:
+        command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     logs = sorted(folder.glob("spec/stage_levels/*/run.log"))
     if result.returncode != 0 or len(logs) != 1:
@@ -129,13 +131,14 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=1, help="concurrent simulations, one core each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "levels", help="folder for the runs")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics where a layout exists")
     arguments = parser.parse_args(argv[1:])
 
     try:
         with LIMITS.open("rb") as handle:
             table = runs(tomllib.load(handle))
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            results = list(pool.map(lambda run: simulate(run, arguments.out.resolve()), table))
+            results = list(pool.map(lambda run: simulate(run, arguments.out.resolve(), arguments.schematic), table))
     except (LevelError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"levels.py: {error}", file=sys.stderr)
         return 1

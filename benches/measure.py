@@ -488,6 +488,30 @@ def early_margins(time, phases, early, late, vdd):
     return margins
 
 
+def turn_off_order(time, p2e, p2eb, nmos_off, pmos_off, vdd):
+    # Each p2e fall is read between the p2e rises around it. The NMOS half counts from its last
+    # fall through its level and the PMOS half from its first rise, so a glitch counts against the order.
+    rises = crossings(time, p2e, vdd / 2, +1)
+    nmos_falls = crossings(time, p2e - nmos_off, 0.0, -1)
+    pmos_rises = crossings(time, p2eb - pmos_off, 0.0, +1)
+    margins = []
+    for fall in crossings(time, p2e, vdd / 2, -1):
+        earlier, later = rises[rises < fall], rises[rises > fall]
+        if not earlier.size:
+            continue
+        start, stop = earlier[-1], later[0] if later.size else time[-1]
+        nmos = nmos_falls[(nmos_falls > start) & (nmos_falls < stop)]
+        pmos = pmos_rises[(pmos_rises > start) & (pmos_rises < stop)]
+        if not nmos.size:
+            raise MeasureError(f"p2e does not fall through the NMOS turn-off level near {fall * 1e9:.3f} ns")
+        if not pmos.size:
+            raise MeasureError(f"p2eb does not rise through the PMOS turn-off level near {fall * 1e9:.3f} ns")
+        margins.append(pmos[0] - nmos[-1])
+    if len(margins) < 2:
+        raise MeasureError(f"{len(margins)} complete p2e falls, need two")
+    return min(margins)
+
+
 def clock_figures(time, phases, vdd):
     spreads = phase_gaps(time, phases, vdd)
     spreads["early_p1_ns"] = early_margins(time, phases, "p1e", "p1", vdd)
@@ -582,9 +606,12 @@ def bench_stage_startup(folder, vdd):
 
 
 def bench_clkgen(folder, vdd):
-    names = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "p0", "p0b")
+    names = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "p0", "p0b", "nmos_off", "pmos_off")
     data = read_wrdata(folder / "clkgen.dat", "time", *names)
-    return clock_figures(data["time"], data, vdd)
+    figures = clock_figures(data["time"], data, vdd)
+    order = turn_off_order(data["time"], data["p2e"], data["p2eb"], data["nmos_off"], data["pmos_off"], vdd)
+    figures["turn_off_order_ps"] = order * 1e12
+    return figures
 
 
 def bench_stage_loop(folder, vdd):

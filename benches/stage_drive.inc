@@ -4,7 +4,9 @@ Iref 0 iref 20u
 Vclk clk_source 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_source clk 50
 xstage vdd 0 iref clk vinp vinn outp outn alp_stage
-.option method=gear reltol=1e-4
+* Newton needs more than its default 100 iterations for the operating point at slow_cold from some
+* starting levels, and the gmin and source stepping that follow then fail
+.option method=gear reltol=1e-4 itl1=500
 
 * starting levels
 * At t = 0 the stage is in p1, where closed switches tie every plate to a reference, x or an output,

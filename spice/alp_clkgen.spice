@@ -59,7 +59,7 @@ XCload out vss cap_cmim w={cw} l={cw}
 Xin1 clk ckn vdd vss alp_clk_inv wn=1u wp=2u
 Xin2 ckn ck vdd vss alp_clk_inv wn=0.5u wp=1u
 
-* p1 enable, waits for the second p0 pulse to be over and off
+* p1 enable, waits for the hold delay after p2 is off, and for p0 to be off
 Xen1 ckn sdh p0done en1b vdd vss alp_clk_nand3
 Xen1i en1b en1 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
@@ -71,7 +71,7 @@ Xlat1i lat1b lat1 vdd vss alp_clk_inv wn=1u wp=2u
 Xe1 en1 lat1 e1b vdd vss alp_clk_nand2
 Xe1i e1b e1 vdd vss alp_clk_inv
 
-* p1 drivers, fanout 4 into 48 um2 of NMOS and 55 um2 of PMOS switch gate
+* p1 drivers, into 34 um2 of NMOS and 39 um2 of PMOS switch gate
 Xp1a lat1 p1pre vdd vss alp_clk_inv wn=1.5u wp=3u
 Xp1 p1pre p1 vdd vss alp_clk_inv wn=6u wp=12u ng=3
 Xp1ba lat1b p1bpre vdd vss alp_clk_inv wn=1.5u wp=3u
@@ -93,10 +93,9 @@ Xgap1b gap1a off1d vdd vss alp_clk_delay
 Xdone1 off1 off1d p1doneb vdd vss alp_clk_nand2
 Xdone1i p1doneb p1done vdd vss alp_clk_inv
 
-* p0 pulses, three delay stages set each width, 1.0 ns at fast_cold and 2.9 ns at slow_hot
-* The first starts once p1 is off and clears x before p2. The second starts once p2 is off
-* and clears x before S7 joins it to C3, so the held output carries only C3's charge and not
-* what S4 and S5 leave on x as they open.
+* p0 pulse once a period, once p1 is off, three delay stages set its width
+* x is not cleared before the hold, because the hold loop would then take the offset and the
+* finite-gain error on x back out of C3.
 Xs ck p1done sb vdd vss alp_clk_nand2
 Xsi sb s vdd vss alp_clk_inv
 Xpulsea s pulsea vdd vss alp_clk_delay cw=6u
@@ -104,15 +103,16 @@ Xpulseb pulsea pulseb vdd vss alp_clk_delay cw=6u
 Xpulsec pulseb sdb vdd vss alp_clk_delay cw=6u
 Xsdi sdb sd vdd vss alp_clk_inv
 Xp0s s sdb p0sb vdd vss alp_clk_nand2
+Xp0n p0sb p0n vdd vss alp_clk_inv
+Xp0ni p0n p0nb vdd vss alp_clk_inv
+
+* hold delay, three delay stages from p2 off to the p1 enable
 Xsh ckn p2done shb vdd vss alp_clk_nand2
 Xshi shb sh vdd vss alp_clk_inv
 Xpulseha sh pulseha vdd vss alp_clk_delay cw=6u
 Xpulsehb pulseha pulsehb vdd vss alp_clk_delay cw=6u
 Xpulsehc pulsehb sdhb vdd vss alp_clk_delay cw=6u
 Xsdhi sdhb sdh vdd vss alp_clk_inv
-Xp0h sh sdhb p0hb vdd vss alp_clk_nand2
-Xp0n p0sb p0hb p0n vdd vss alp_clk_nand2
-Xp0ni p0n p0nb vdd vss alp_clk_inv
 
 * p0 drivers, one loop switch
 Xp0a p0n p0pre vdd vss alp_clk_inv wn=0.7u wp=1.4u
@@ -132,10 +132,10 @@ Xdone0i p0doneb p0done vdd vss alp_clk_inv
 Xen2 ck sd p0done en2b vdd vss alp_clk_nand3
 Xen2i en2b en2 vdd vss alp_clk_inv wn=0.7u wp=1.4u
 
-* p2 falls about 0.6 ns after p2e at fast corners, larger loads than for p1 because p2e drives as much
-* gate as p2
-Xlate2a en2 late2a vdd vss alp_clk_delay cw=5.5u
-Xlate2b late2a en2d vdd vss alp_clk_delay cw=5.5u
+* p2 falls about 0.7 ns after p2e at fast corners, larger loads than for p1 because p2e drives as much
+* gate as p2 and p2eb rises late
+Xlate2a en2 late2a vdd vss alp_clk_delay cw=6.5u
+Xlate2b late2a en2d vdd vss alp_clk_delay cw=6.5u
 Xlat2 en2 en2d lat2b vdd vss alp_clk_nor2 wn=1u wp=2u $ as Xlat1
 Xlat2i lat2b lat2 vdd vss alp_clk_inv wn=1u wp=2u
 Xe2 en2 lat2 e2b vdd vss alp_clk_nand2
@@ -150,7 +150,11 @@ Xp2b p2bpre p2b vdd vss alp_clk_inv wn=8u wp=16u ng=4
 * p2e drivers, S4, S5 and S8, 43 um2 of NMOS and 49 um2 of PMOS switch gate, sized as p2
 Xp2ea e2 p2epre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2e p2epre p2e vdd vss alp_clk_inv wn=8u wp=16u ng=4
-Xp2eba e2b p2ebpre vdd vss alp_clk_inv wn=2u wp=4u
+* p2eb falls with e2b but rises only once p2e itself has fallen, so the NMOS halves of S4, S5 and S8
+* are off before their PMOS halves start to open. Opened the other way round, the PMOS charge left
+* a signal-dependent step on x. Xp2es must sense p2e at the far end of its route.
+Xp2es p2e p2es vdd vss alp_clk_inv wn=2u wp=4u $ stiff, as Xq2b
+Xp2eba p2es e2b p2ebpre vdd vss alp_clk_nand2 wn=4u wp=4u
 Xp2eb p2ebpre p2eb vdd vss alp_clk_inv wn=8u wp=16u ng=4
 
 * p2 off detect, as for p1
@@ -160,5 +164,7 @@ Xgap2a off2 gap2a vdd vss alp_clk_delay
 Xgap2b gap2a off2d vdd vss alp_clk_delay
 Xdone2 off2 off2d p2doneb vdd vss alp_clk_nand2
 Xdone2i p2doneb p2done vdd vss alp_clk_inv
+* p2doneb's fast rise coupled p2done 100 mV over vdd at slow_cold, so p2done carries an NMOS gate load
+XMdone2c vss p2done vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends alp_clkgen

@@ -26,7 +26,7 @@ xs2 c1p_bot c1n_bot p2 p2b vdd vss alp_tgate_loop
 xs3p c1p_top vcmi p1e p1eb vdd vss alp_tgate_ref
 xs3n c1n_top vcmi p1e p1eb vdd vss alp_tgate_ref
 
-* S4 charge transfer, S5 feedback, both on x and opened first by p2e
+* S4 charge transfer, S5 feedback, both on x and opened first by p2e, NMOS half before PMOS half
 * x sits at vcmi on both sides, so their charge does not depend on the signal. S5o and S2
 * open later, onto C2 right and C1 bottom, which float until p1 resets them.
 xs4p c1p_top xp p2e p2eb vdd vss alp_tgate_loop
@@ -45,12 +45,14 @@ xs6op c2p_right vcmo p1 p1b vdd vss alp_tgate_ref
 xs6on c2n_right vcmo p1 p1b vdd vss alp_tgate_ref
 
 * S7 holds through C3, S8 samples the output on C3
-xs7p c3p_left xp p1 p1b vdd vss alp_tgate_loop
-xs7n c3n_left xn p1 p1b vdd vss alp_tgate_loop
+* S7 closes onto the floating node of x and C3's left plate, so the mismatch of its channel charge
+* lands in the held sample. It is the reference size to keep that charge small.
+xs7p c3p_left xp p1 p1b vdd vss alp_tgate_ref
+xs7n c3n_left xn p1 p1b vdd vss alp_tgate_ref
 xs8p c3p_left vcmi p2e p2eb vdd vss alp_tgate_ref
 xs8n c3n_left vcmi p2e p2eb vdd vss alp_tgate_ref
 
-* S9 clears the differential charge on x in p0
+* S9 clears x in p0, once a period before p2, so a clipped sample does not reach the next one
 xs9 xp xn p0 p0b vdd vss alp_tgate_loop
 
 * wiring

@@ -753,6 +753,110 @@ def test_clock_needs_two_periods():
     assert measure.clock_figures(time, phases, VDD)["gap_ns"] == pytest.approx(0.4, abs=1e-6)
 
 
+# Turn-off order of the p2e switches
+
+ORDER_LEVELS = (0.9, 0.15)
+
+
+def order_record(edges, fall_ramp=0.4 * NS, rise_ramp=0.2 * NS, levels=ORDER_LEVELS, knots=()):
+    """p2e and p2eb for each period's (p2e fall, p2eb rise) mid-rail times in ns, with unequal edge ramps.
+
+    p2e rises 50 ns before each fall, and p2eb falls 0.1 ns after that rise.
+    """
+    starts = [(fall - 50.0) * NS for fall, _ in edges]
+    falls = [fall * NS for fall, _ in edges]
+    rises_b = [rise * NS for _, rise in edges]
+    knots = list(knots)
+    for start, fall, rise_b in zip(starts, falls, rises_b):
+        knots += [start - rise_ramp / 2, start + rise_ramp / 2, start + 0.1 * NS - fall_ramp / 2,
+                  start + 0.1 * NS + fall_ramp / 2, fall - fall_ramp / 2, fall + fall_ramp / 2,
+                  rise_b - rise_ramp / 2, rise_b + rise_ramp / 2]
+    time = grid(falls[-1] + 20 * NS, knots)
+
+    def ramp_edge(at, width):
+        return np.clip((time - at) / width + 0.5, 0, 1)
+
+    p2e = np.zeros_like(time)
+    p2eb = np.full_like(time, VDD)
+    for start, fall, rise_b in zip(starts, falls, rises_b):
+        p2e += VDD * (ramp_edge(start, rise_ramp) - ramp_edge(fall, fall_ramp))
+        p2eb -= VDD * (ramp_edge(start + 0.1 * NS, fall_ramp) - ramp_edge(rise_b, rise_ramp))
+    nmos_off = np.full_like(time, levels[0])
+    pmos_off = np.full_like(time, levels[1])
+    return time, p2e, p2eb, nmos_off, pmos_off
+
+
+def expected_order(fall, rise_b, fall_ramp=0.4 * NS, rise_ramp=0.2 * NS, levels=ORDER_LEVELS):
+    # p2e passes the NMOS level (VDD - level)/VDD into its fall, p2eb the PMOS level level/VDD into its rise
+    nmos = fall * NS - fall_ramp / 2 + fall_ramp * (VDD - levels[0]) / VDD
+    pmos = rise_b * NS - rise_ramp / 2 + rise_ramp * levels[1] / VDD
+    return pmos - nmos
+
+
+def test_turn_off_order_known_answer():
+    # NMOS off 0.1 ns before the p2e mid-rail point, PMOS off 75 ps before the p2eb one: +45 ps
+    edges = [(100.0, 100.02), (200.0, 200.02), (300.0, 300.02)]
+    order = measure.turn_off_order(*order_record(edges), VDD)
+    assert order == pytest.approx(expected_order(100.0, 100.02), abs=1e-15)
+    assert order == pytest.approx(45e-12, abs=1e-15)
+
+
+def test_turn_off_order_negative_when_pmos_opens_first():
+    edges = [(100.0, 99.9), (200.0, 199.9), (300.0, 299.9)]
+    order = measure.turn_off_order(*order_record(edges), VDD)
+    assert order == pytest.approx(-75e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("skews", [(0.05, 0.02, 0.08), (0.08, 0.05, 0.02)], ids=["worst_middle", "worst_last"])
+def test_turn_off_order_takes_worst_edge(skews):
+    edges = [(100.0 * (n + 1), 100.0 * (n + 1) + skew) for n, skew in enumerate(skews)]
+    order = measure.turn_off_order(*order_record(edges), VDD)
+    assert order == pytest.approx(expected_order(0.0, min(skews)), abs=1e-15)
+
+
+def test_turn_off_order_follows_its_levels():
+    # A lower NMOS level turns the NMOS half off later, a lower PMOS level the PMOS half earlier
+    edges = [(100.0, 100.02), (200.0, 200.02)]
+    levels = (0.6, 0.05)
+    order = measure.turn_off_order(*order_record(edges, levels=levels), VDD)
+    assert order == pytest.approx(expected_order(100.0, 100.02, levels=levels), abs=1e-15)
+    assert order == pytest.approx(-80e-12 + 0.2 * NS * 0.05 / VDD, abs=1e-15)
+
+
+def test_turn_off_order_counts_a_glitch_against_the_order():
+    # After its fall p2e comes back over an NMOS level under mid-rail, and p2eb dips back under
+    # the PMOS level after its rise: the NMOS half counts from its last turn-off, the PMOS half
+    # from its first
+    edges = [(100.0, 100.3), (200.0, 200.3)]
+    levels = (0.5, 0.15)
+    time, p2e, p2eb, nmos_off, pmos_off = order_record(edges, levels=levels)
+    glitch = [200.4 * NS, 200.5 * NS, 200.6 * NS]
+    dip = [200.7 * NS, 200.8 * NS, 200.9 * NS]
+    time, p2e, p2eb, nmos_off, pmos_off = order_record(edges, levels=levels, knots=glitch + dip)
+    p2e = p2e + 0.55 * np.interp(time, glitch, [0, 1, 0])
+    p2eb = p2eb - 1.1 * np.interp(time, dip, [0, 1, 0])
+    order = measure.turn_off_order(time, p2e, p2eb, nmos_off, pmos_off, VDD)
+
+    nmos_last = 200.5 * NS + 0.1 * NS * (1 - 0.5 / 0.55)
+    pmos_first = 200.3 * NS - 0.1 * NS + 0.2 * NS * 0.15 / VDD
+    assert order == pytest.approx(pmos_first - nmos_last, rel=1e-3)
+    assert order < 0
+
+
+def test_turn_off_order_failures():
+    with pytest.raises(measure.MeasureError):
+        measure.turn_off_order(*order_record([(100.0, 100.02)]), VDD)
+
+    # the PMOS half never turns off
+    time, p2e, p2eb, nmos_off, pmos_off = order_record([(100.0, 100.02), (200.0, 200.02)])
+    with pytest.raises(measure.MeasureError):
+        measure.turn_off_order(time, p2e, np.zeros_like(time), nmos_off, pmos_off, VDD)
+
+    # an NMOS level over the supply is never crossed
+    with pytest.raises(measure.MeasureError):
+        measure.turn_off_order(time, p2e, p2eb, nmos_off + VDD, pmos_off, VDD)
+
+
 # Loop gain
 
 FREQUENCY = np.logspace(3, 10, 281)
@@ -966,14 +1070,43 @@ def test_cli_stage_startup(tmp_path):
     assert figures["startup_us"] == pytest.approx((held(6) + 0.025 * NS - 145 * NS) * 1e6, rel=1e-6)
 
 
+def clock_columns(time, phases, drop=None):
+    columns = {"time": time, **phases, "nmos_off": np.full_like(time, 0.9), "pmos_off": np.full_like(time, 0.15)}
+    columns.pop(drop, None)
+    return columns
+
+
 def test_cli_clkgen_prints_negative_gap(tmp_path):
     changes = {("p2", 2): (49.0, 95.0, 49.0, 99.7)}
     time, phases = clock_record(5, changes)
-    write_wrdata(tmp_path / "clkgen.dat", {"time": time, **phases})
+    write_wrdata(tmp_path / "clkgen.dat", clock_columns(time, phases))
     result, figures = run_cli("clkgen", tmp_path)
     assert result.returncode == 0, result.stderr
+    turn_off = figures.pop("turn_off_order_ps")
     assert figures == pytest.approx(expected_clock(5, changes), abs=1e-5)
     assert figures["gap_p2_p1_ns"] == pytest.approx(-0.1, abs=1e-5)
+
+    # p2e and p2eb cross mid-rail together with 0.5 ns edges: the NMOS half is off 0.125 ns into the
+    # edge and the PMOS half 0.0625 ns into it
+    assert turn_off == pytest.approx(-62.5, abs=1e-3)
+
+
+def test_cli_clkgen_turn_off_order_of_late_p2eb(tmp_path):
+    # p2eb rises 0.3 ns after p2e falls in every period but period 3, where it is 0.1 ns late
+    changes = {("p2e", n): (49.0, 94.2, 49.0, 94.5) for n in range(5)}
+    changes[("p2e", 3)] = (49.0, 94.2, 49.0, 94.3)
+    time, phases = clock_record(5, changes)
+    write_wrdata(tmp_path / "clkgen.dat", clock_columns(time, phases))
+    result, figures = run_cli("clkgen", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["turn_off_order_ps"] == pytest.approx(37.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("column", ["nmos_off", "pmos_off", "p2eb"])
+def test_cli_clkgen_fails_without_a_column(tmp_path, column):
+    time, phases = clock_record(5)
+    write_wrdata(tmp_path / "clkgen.dat", clock_columns(time, phases, drop=column))
+    assert_fails(run_cli("clkgen", tmp_path)[0])
 
 
 def write_loops(folder, files=("loop_p2.dat", "loop_hold.dat", "loop_cm.dat")):
