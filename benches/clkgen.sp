@@ -44,10 +44,10 @@ XC2c mid mid p2 p2b vdd 0 alp_tgate_ref
 XC2d mid mid p2 p2b vdd 0 alp_tgate_ref
 
 * p2e: S4 x2, S5 x2, S8 x2
-XS4a mid mid p2e p2eb vdd 0 alp_tgate_loop
-XS4b mid mid p2e p2eb vdd 0 alp_tgate_loop
-XS5a mid mid p2e p2eb vdd 0 alp_tgate_loop
-XS5b mid mid p2e p2eb vdd 0 alp_tgate_loop
+XS4a mid mid p2e p2eb vdd 0 alp_tgate_track
+XS4b mid mid p2e p2eb vdd 0 alp_tgate_track
+XS5a mid mid p2e p2eb vdd 0 alp_tgate_track
+XS5b mid mid p2e p2eb vdd 0 alp_tgate_track
 XS8a mid mid p2e p2eb vdd 0 alp_tgate_ref
 XS8b mid mid p2e p2eb vdd 0 alp_tgate_ref
 
@@ -180,18 +180,18 @@ let idd_clk_ua = idd_clk*1e6
 echo "idd_clk_ua = $&idd_clk_ua"
 
 * turn-off levels of the p2e switches, the NMOS half under vcmi + Vtn and the PMOS half over vcmi - |Vtp|,
-* from the loop or reference size that turns off later for NMOS and earlier for PMOS
+* from the S4 or S8 size, whichever turns off later for NMOS and earlier for PMOS
 * The levels are taken once, at the quiet end of the record. At fast_cold the PMOS level sits only
 * about 30 mV over ground, so the few millivolts that the edges kick into vcmi and vth would otherwise
 * read as a crossing.
 let last = length(time) - 1
-let vtn_loop = @n.xs4a.xmn.nsg13_lv_nmos[vth][last]
+let vtn_x = @n.xs4a.xmn.nsg13_lv_nmos[vth][last]
 let vtn_ref = @n.xs8a.xmn.nsg13_lv_nmos[vth][last]
-let vtp_loop = abs(@n.xs4a.xmp.nsg13_lv_pmos[vth][last])
+let vtp_x = abs(@n.xs4a.xmp.nsg13_lv_pmos[vth][last])
 let vtp_ref = abs(@n.xs8a.xmp.nsg13_lv_pmos[vth][last])
 let vcmi_v = v(mid)[last]
-let nmos_level = vcmi_v + min(vtn_loop, vtn_ref)
-let pmos_level = vcmi_v - max(vtp_loop, vtp_ref)
+let nmos_level = vcmi_v + min(vtn_x, vtn_ref)
+let pmos_level = vcmi_v - max(vtp_x, vtp_ref)
 let nmos_off = 0*time + nmos_level
 let pmos_off = 0*time + pmos_level
 echo "vcmi_v = $&vcmi_v"

@@ -92,6 +92,8 @@ Xgap1a off1 gap1a vdd vss alp_clk_delay
 Xgap1b gap1a off1d vdd vss alp_clk_delay
 Xdone1 off1 off1d p1doneb vdd vss alp_clk_nand2
 Xdone1i p1doneb p1done vdd vss alp_clk_inv
+* the inputs' rise coupled p1doneb under ground at slow_cold, so it carries a PMOS gate load, as p2doneb
+XMdone1bc vdd p1doneb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * p0 pulse once a period, once p1 is off, three delay stages set its width
 * x is not cleared before the hold, because the hold loop would then take the offset and the
@@ -147,7 +149,7 @@ Xp2 p2pre p2 vdd vss alp_clk_inv wn=8u wp=16u ng=4
 Xp2ba lat2b p2bpre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2b p2bpre p2b vdd vss alp_clk_inv wn=8u wp=16u ng=4
 
-* p2e drivers, S4, S5 and S8, 43 um2 of NMOS and 49 um2 of PMOS switch gate, sized as p2
+* p2e drivers, S4, S5 and S8, 24 um2 of NMOS and 27 um2 of PMOS switch gate, sized as p2 for fast edges
 Xp2ea e2 p2epre vdd vss alp_clk_inv wn=2u wp=4u
 Xp2e p2epre p2e vdd vss alp_clk_inv wn=8u wp=16u ng=4
 * p2eb falls with e2b but rises only once p2e itself has fallen, so the NMOS halves of S4, S5 and S8
@@ -164,7 +166,10 @@ Xgap2a off2 gap2a vdd vss alp_clk_delay
 Xgap2b gap2a off2d vdd vss alp_clk_delay
 Xdone2 off2 off2d p2doneb vdd vss alp_clk_nand2
 Xdone2i p2doneb p2done vdd vss alp_clk_inv
-* p2doneb's fast rise coupled p2done 100 mV over vdd at slow_cold, so p2done carries an NMOS gate load
+* p2doneb's fast rise coupled p2done 100 mV over vdd at slow_cold, so p2done carries an NMOS gate load.
+* With the lighter p2e load the inputs' rise coupled p2doneb 100 mV under ground there, so it carries
+* a PMOS gate load.
 XMdone2c vss p2done vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdone2bc vdd p2doneb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends alp_clkgen

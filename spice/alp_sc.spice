@@ -9,9 +9,12 @@ xc1n c1n_top c1n_bot cap_cmim w=36.5u l=36.5u
 xc2p c2p_left c2p_right cap_cmim w=36.5u l=36.5u
 xc2n c2n_left c2n_right cap_cmim w=36.5u l=36.5u
 
-* hold capacitors C3, 0.25 pF, right plate on the output
-xc3p c3p_left outp cap_cmim w=12.9u l=12.9u
-xc3n c3n_left outn cap_cmim w=12.9u l=12.9u
+* hold capacitors C3, 0.375 pF, right plate on the output
+* The hold moves the output by Cx/C3 times what x carries when S7 closes, and x carries the step
+* that S4 and S5 leave as they open. 0.375 pF keeps that under 3.3 mV at every corner, and the hold
+* loop keeps 65 degrees at fast_hot (0.43 pF left 63, 0.5 pF 61).
+xc3p c3p_left outp cap_cmim w=15.8u l=15.8u
+xc3n c3n_left outn cap_cmim w=15.8u l=15.8u
 
 * load capacitors CL, 1 pF
 xclp outp vss cap_cmim w=25.8u l=25.8u
@@ -29,10 +32,13 @@ xs3n c1n_top vcmi p1e p1eb vdd vss alp_tgate_ref
 * S4 charge transfer, S5 feedback, both on x and opened first by p2e, NMOS half before PMOS half
 * x sits at vcmi on both sides, so their charge does not depend on the signal. S5o and S2
 * open later, onto C2 right and C1 bottom, which float until p1 resets them.
-xs4p c1p_top xp p2e p2eb vdd vss alp_tgate_loop
-xs4n c1n_top xn p2e p2eb vdd vss alp_tgate_loop
-xs5p c2p_left xp p2e p2eb vdd vss alp_tgate_loop
-xs5n c2n_left xn p2e p2eb vdd vss alp_tgate_loop
+* Half the loop size: what they leave on x as they open reaches the held output times Cx/C3, and at
+* the loop size it came to 4.2 mV at slow_cold. x does not swing, so their resistance costs only
+* about one degree of phase margin.
+xs4p c1p_top xp p2e p2eb vdd vss alp_tgate_track
+xs4n c1n_top xn p2e p2eb vdd vss alp_tgate_track
+xs5p c2p_left xp p2e p2eb vdd vss alp_tgate_track
+xs5n c2n_left xn p2e p2eb vdd vss alp_tgate_track
 
 * S5o feedback, output side
 xs5op c2p_right outp p2 p2b vdd vss alp_tgate_loop
