@@ -9,7 +9,7 @@ LEVELS_FLAGS ?=
 .PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady crossings clean
 
 # main bench at tt, figures printed
-stage: setup
+stage: setup layout
 	signoff sim signoff/alpfold.toml stage_step --corner tt
 
 test: setup measure-tests layout rules signoff pending
@@ -30,17 +30,17 @@ rules: layout
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/gds/alp_ota.gds doc/alp_ota_layout.png
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # long runs outside CI, JOBS simulations at a time
-levels: setup
+levels: setup layout
 	$(PYTHON) benches/levels.py --jobs $(JOBS) $(LEVELS_FLAGS)
 
-steady: setup
+steady: setup layout
 	$(PYTHON) benches/steady.py --jobs $(JOBS)
 
 # each block's shortest bench at the crossings of the ranges, results in build/crossings

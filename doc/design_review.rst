@@ -42,8 +42,8 @@ Findings of the first review
      - breaks dc_gain at fast_hot and offset at 125 C
      - The enhancer's drains reach the outputs only through cascodes, the
        clamp diodes are short-channel and the fold-node drop is set by vbpc.
-     - ota_open at every corner (gain_db, aux_rest_ua); stage_offset at 125 C
-       (run, not met, see 13 and 17)
+     - ota_open at every corner (gain_db, clamp_margin_mv, row clamp_rest);
+       stage_offset at 125 C (see 17)
    * - 4
      - The 20 % to 80 % slew cannot reach 150 V/us with the first sizes,
        because the window is mostly the pair leaving and re-entering its
@@ -131,9 +131,9 @@ Cases of the second reading
      - breaks offset at the held output
      - stage_offset also reads the held output late in p1, divides it by
        1 + G, and reports the worse of the two readings as offset_mv.
-     - stage_offset (offset_mv, offset_p2_mv, offset_held_mv). The case holds.
-       At tt the held reading has 3.08 mV of sigma against 1.16 mV before p2e
-       falls, so the row is pending.
+     - stage_offset (offset_mv, offset_p2_mv, offset_held_mv). The case held
+       (3.08 mV of sigma at tt against 1.16 mV before p2e falls) until the
+       hold change of 17.
    * - 14
      - The model has constant gain, so its THD cannot show the static
        distortion of the OTA or the signal-dependent resistance of S1.
@@ -163,8 +163,9 @@ review. These changes have not been through an independent review.
        reached x through C2. The hold loop moved it onto C3, and the held
        output lost 9 % of each sample.
      - breaks function
-     - S4 and S5 open on p2e with S8, and a second p0 pulse clears x in the
-       gap from p2 to p1.
+     - S4 and S5 open on p2e with S8, before S5o. A second p0 pulse cleared
+       x in the gap from p2 to p1 until the hold change of 17 took it out
+       again.
      - stage_step (final_error_mv), stage_sequence (worst_error_mv)
    * - 16
      - The sink gates on vcmfb outweighed the sense capacitors, and x's common
@@ -178,5 +179,150 @@ review. These changes have not been through an independent review.
      - Clearing x before the hold makes the held output carry (1 + Cx / C3)
        Vos more, so the held offset is about 2.8 Vos after dividing by 1 + G.
      - breaks offset
-     - not fixed yet
-     - stage_offset (offset_mv), pending
+     - p0 pulses once a period, before p2, so x enters the hold at the main
+       loop's offset. S4, S5 and S8 open NMOS half first, S7 is the
+       reference size. This change had its own review (R1 to R4 below).
+     - stage_offset (offset_mv) at 27 C and 125 C; once at fast_hot and
+       125 C outside CI (``doc/notes/held-offset.md``)
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut at tt was reviewed against the revised plan, and each finding
+was seen again in a run before it was acted on. Figures are from the runs
+named in each note, on the extracted OTA unless a note says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At 1.08 V and 125 C the four-high output stack ran out of room: the
+       open-loop gain fell from 57.9 dB at zero output to 38.6 dB at
+       +-0.4 V, most of the 12.2 mV function error at slow_hot.
+     - breaks function and dc_gain at slow_hot
+     - Every stack device near weak inversion, the cascode current cut to
+       25 uA, wide-swing bias set for slow_hot (``doc/notes/output-swing.md``).
+       Now 63.5 dB at zero and 55.1 dB at +-0.4 V at slow_hot; the own aim
+       of 56 dB there is missed and recorded in the note.
+     - ota_swing at every corner (gain at 0, +-0.2, +-0.4 V); ota_open
+       (dc_gain); stage_step (function)
+   * - F2
+     - At fast_hot the fold nodes rested at the clamp diodes' threshold, and
+       each output carried 36 uA of enhancer current.
+     - breaks the rest condition, degrades offset at 125 C
+     - vbpc from a replica of the clamp unit (MPx in alp_bias), so the
+       fold-node drop tracks the clamp threshold
+       (``doc/notes/enhancer-rest.md``).
+     - ota_open (clamp_margin_mv) at every corner, held by the own row
+       clamp_rest (80 mV or more); stage_offset at 125 C
+   * - F3
+     - The pulling mirrors carried twice the injected current, so the output
+       common mode fell 184 mV during a step at fast_hot.
+     - degrades settling and headroom
+     - Ma7 to Ma10 share one unit, n = m + 1 in the layout
+       (``doc/notes/output-common-mode-step.md``).
+     - stage_step and ota_slew print cm_excursion_mv at every corner; the
+       own aim of 60 mV is missed at slow_cold and recorded in the note
+   * - F4
+     - The benches read a start-up transient: every corner started from the
+       tt levels and was read in periods 3 and 4.
+     - a signed-off figure was not the circuit's
+     - Starting levels for each corner from a 20-period run
+       (``make levels``), a stiffer vcmo divider
+       (``doc/notes/start-up-transient.md``).
+     - ``make steady``, recorded in ``doc/steady-state.md``
+   * - F5
+     - The long-channel delay inverters of the clock generator overshot the
+       rails by up to 0.43 V.
+     - reliability
+     - Delay cells with MIM loads, MOS loads on stack nodes
+       (``doc/notes/clock-overshoot.md``).
+     - clkgen (node_excursion_mv) at every corner, own row clock_nodes
+       (100 mV)
+   * - F6
+     - The enhancer cascodes hung on vbpc and vbnc, which dipped by up to
+       62 mV during a step.
+     - degrades settling
+     - 2 pF of decoupling on vbpc and vbnc, narrower M11 to M14
+       (``doc/notes/enhancer-cascodes.md``).
+     - stage_step (bias_dip_mv) at every corner
+   * - F7
+     - The enhancer's peak current at slow_cold was under half of that at
+       tt, the headroom condition at work.
+     - degrades slew margin at slow_cold
+     - The condition measured at each corner during a step, and m = 3,
+       n = 4 and the tail chosen from it (``doc/notes/headroom.md``).
+     - ota_slew (clamp_vsg_peak_mv, tail_at_peak_mv); stage_step (slew_vus)
+       at slow_cold
+   * - F8
+     - Phase margin at fast_hot was 58.7 deg in amplification and 59.4 deg
+       in hold.
+     - breaks phase_margin and hold_phase_margin
+     - With the enhancer back in subthreshold the crossover at fast_hot fell
+       (``doc/notes/phase-margin-fast-hot.md``).
+     - stage_loop (pm_deg, pm_hold_deg) at every corner
+
+Review of the hold change
+-------------------------
+
+The change of case 17 (one p0 pulse a period, the NMOS halves of S4, S5 and
+S8 opening first, S7 at the reference size) went to a fresh reviewer with the
+specification and the changed plan alone. Its four findings, and what covers
+each. Figures are from the design as committed, extracted OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Without the clear before the hold, x carries a clipped sample's
+       residual (170 to 180 mV differential) into the next p0, and one S9
+       pulse must clear it alone: R_on(S9) (Cx/2 + Cxd) must be at most about
+       t_p0 / 7.5, with p0 only 1.0 ns wide at fast_cold.
+     - breaks function after an over-range packet
+     - None needed: S9 stays at the loop size and p0 is 1.00 to 2.96 ns wide
+       (``clkgen``). stage_sequence, whose pattern has a 1.5 FS packet
+       followed by -FS, was run at the two corners that bound the pulse and
+       the switch resistance as well as at tt.
+     - stage_sequence (function_typical) at tt in CI; at slow_hot and
+       fast_cold outside CI, 1.74 mV and 1.59 mV
+       worst error against 4 mV, with the sample after the packet counted
+       (``signoff sim -j 1 signoff/alpfold.toml stage_sequence --corner C``)
+   * - R2
+     - The channel-charge mismatch of S4 and S5 opening, S8 opening and S7
+       closing adds about 0.5 mV input-referred to the held reading.
+     - degrades offset margin
+     - S7 at the reference size, S4 and S5 at half the loop size (chosen for
+       the step on x, ``doc/notes/switch-step-on-x.md``), C3 at 0.375 pF.
+     - stage_offset, 30 samples: 0.90 mV sigma at tt and 27 C,
+       0.94 mV at 125 C (in CI), 1.04 mV at fast_hot and 125 C (outside CI)
+   * - R3
+     - A skew of 25 to 60 ps does not by itself make the NMOS half open
+       first, because each half turns off at its own level of its ramp
+       (vcmi + Vtn, vcmi - |Vtp|).
+     - breaks the held error if the order turns over
+     - p2eb's rise is gated by p2e itself (``Xp2es``, ``Xp2eba``), and the
+       clkgen bench reads the order from the instants each gate crosses its
+       own turn-off level (``doc/notes/turn-off-order.md``).
+     - clkgen (turn_off_order_ps), own row turn_off_order (20 ps or more):
+       71 to 250 ps at the five corners, 135 ps at ff, 1.08 V, 125 C
+   * - R4
+     - The plan's feedback factors did not agree with its Cx once the input
+       pair grew, so Cxd could not be sized from them.
+     - degrades the hold margin estimate
+     - Recomputed from the netlist with the OTA outputs driven and x tied
+       to vcmi through an inductor (scratch deck): beta_p2 0.357 / 0.366 /
+       0.356 and beta_hold 0.213 / 0.224 / 0.214 at tt / slow_cold /
+       fast_hot. The hold margin needs no Cxd, so it is not built.
+     - stage_loop (pm_hold_deg) at every corner, 62.7 deg or more

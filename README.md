@@ -8,11 +8,15 @@ on C3 for the rest of the clock period. It runs from 1.08 to 1.32 V over -40 to
 
 Its folded-cascode OTA has an NMOS input pair and carries the ten-device
 slew-rate enhancer of "Slew rate enhancement method for folded-cascode
-amplifiers" (Electronics Letters 44(21), 2008), turned over for an NMOS pair.
-When a shock drives a large charge packet, the enhancer's clamp diodes turn on
-and mirror up to five times the fold current into the outputs, so the large step
-settles inside the same amplification phase as a small one. At rest the clamp
-diodes sit in subthreshold and the enhancer draws about 0.2 uA.
+amplifiers" (Electronics Letters 44(21), 2008), turned over for an NMOS pair,
+with m = 3 and n = 4. When a shock drives a large charge packet, a fold node
+falls onto its clamp diode, and the enhancer mirrors the clamp current three
+times into one output and four times out of the other, so the large step
+settles inside the same amplification phase as a small one. The mirror drains
+reach the outputs through their own cascodes M11 to M14, which the publication
+does not have (`doc/notes/enhancer-cascodes.md`). At rest the clamp diodes sit
+in subthreshold, held there by a replica of the clamp in the bias
+(`doc/notes/enhancer-rest.md`).
 
 ## Block diagram
 
@@ -46,7 +50,7 @@ diodes sit in subthreshold and the enhancer draws about 0.2 uA.
 | alp_bias | `spice/alp_bias.spice` | wide-swing cascode bias, vcmi from a pair and tail replica, vcmo, vbcm from a half-OTA replica |
 | alp_cmfb | `spice/alp_cmfb.spice` | switched-capacitor common-mode feedback |
 | alp_sc | `spice/alp_sc.spice` | switches S1 to S9 and the capacitors C1, C2, C3, CL |
-| alp_clkgen | `spice/alp_clkgen.spice` | non-overlapping p1, p1e, p2, p2e and two p0 pulses a period |
+| alp_clkgen | `spice/alp_clkgen.spice` | non-overlapping p1, p1e, p2, p2e and one p0 pulse a period |
 | alp_tgate_loop, _track, _ref | `spice/alp_tgate_*.spice` | the three transmission-gate sizes |
 
 ## Switch timing
@@ -54,93 +58,114 @@ diodes sit in subthreshold and the enhancer draws about 0.2 uA.
 The clock's high half is the amplification phase p2 and its low half is the
 hold and sampling phase p1. p1e and p2e fall about half a nanosecond before p1
 and p2. S3 opens first at the end of p1, and S4, S5 and S8, the switches at
-vcmi potential, open first at the end of p2. A p0 pulse shorts xp to xn in
-each gap, so x starts both phases with no differential charge.
+vcmi potential, open first at the end of p2, each NMOS half before its PMOS
+half (`doc/notes/turn-off-order.md`). One p0 pulse a period, in the gap from
+p1 to p2, shorts xp to xn, so a clipped sample does not reach the next one. x
+is not cleared before the hold: it enters p1 at the main loop's offset and
+error, so the hold takes almost no charge out of C3 (`doc/notes/held-offset.md`).
 
-| switch | between | closed in |
-|---|---|---|
-| S1 | vin and C1 bottom | p1 |
-| S2 | C1p bottom and C1n bottom | p2 |
-| S3 | C1 top and vcmi | p1e |
-| S4 | C1 top and x | p2e |
-| S5 | C2 left and x | p2e |
-| S5o | C2 right and out | p2 |
-| S6, S6o | C2 left and vcmi, C2 right and vcmo | p1 |
-| S7 | C3 left and x | p1 |
-| S8 | C3 left and vcmi | p2e |
-| S9 | xp and xn | p0 |
+| switch | between | closed in | size |
+|---|---|---|---|
+| S1 | vin and C1 bottom | p1 | track |
+| S2 | C1p bottom and C1n bottom | p2 | loop |
+| S3 | C1 top and vcmi | p1e | ref |
+| S4 | C1 top and x | p2e | track |
+| S5 | C2 left and x | p2e | track |
+| S5o | C2 right and out | p2 | loop |
+| S6, S6o | C2 left and vcmi, C2 right and vcmo | p1 | ref |
+| S7 | C3 left and x | p1 | ref |
+| S8 | C3 left and vcmi | p2e | ref |
+| S9 | xp and xn | p0 | loop |
+
+The switch sizes are `alp_tgate_loop` (NMOS 24 / 0.4 um, PMOS 54 / 0.2 um),
+`alp_tgate_track` (half of that) and `alp_tgate_ref` (NMOS 6 / 0.4 um, PMOS
+14 / 0.2 um). C1 and C2 are 2 pF, C3 0.375 pF and CL 1 pF, all `cap_cmim`.
 
 ## Results
 
-Every figure below comes from the schematic netlists, with junction areas on
-every device and estimated wire loads, at tt (1.2 V, 27 C), from
-`signoff sim signoff/alpfold.toml BENCH --corner tt` on this version. No layout
-is drawn yet, so no figure is extracted. The whole set of corners is run by
-`signoff run`, and what it does not meet is listed in `signoff/pending`.
+The OTA is drawn (`layout/alp_ota.py`, 9739 um2) and every stage figure below
+comes from the extracted OTA inside the stage; the switches, capacitors, bias,
+CMFB and clock generator are schematics with junction areas on every device
+and estimated wire loads. Each figure is from
+`signoff sim signoff/alpfold.toml BENCH --corner C` on this version (the
+offset with `--samples 30 --at temp=T`); `signoff run` runs the same benches
+and holds every row. The clock generator's figures are from its schematic.
 
-| row | limit | tt, schematic | bench |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
+|---|---|---|---|---|---|---|---|
+| settling (ns) | 40 max | 25.13 | 29.34 | 25.97 | 21.88 | 23.99 | stage_step |
+| slew_rate (V/us) | 150 min | 214.7 | 179.1 | 182.3 | 232.6 | 201.2 | stage_step |
+| function (mV) | 4 max | 0.86 | 1.28 | 1.31 | 1.49 | 1.85 | stage_step |
+| supply_current (mA) | 1.3 max, tt only | 0.757 | 0.750 | 0.741 | 0.771 | 0.794 | stage_step |
+| dc_gain (dB) | 60 min | 68.1 | 63.5 | 67.7 | 71.4 | 65.0 | ota_open |
+| phase_margin (deg) | 60 min | 68.1 | 68.1 | 64.3 | 65.2 | 64.3 | stage_loop |
+| hold_phase_margin (deg) | 60 min | 69.3 | 67.3 | 62.7 | 69.2 | 64.8 | stage_loop |
+| cmfb_phase_margin (deg) | 60 min | 105.0 | 105.9 | 104.9 | 104.7 | 105.5 | stage_loop |
+| startup (us) | 3 max | 0.90 | 1.20 | 1.70 | 1.20 | 2.00 | stage_startup |
+| clock_gap (ns) | 0.3 min | 0.636 | 1.105 | 0.928 | 0.369 | 0.484 | clkgen |
+| clamp_rest (mV), own row | 80 min | 161 | 136 | 273 | 175 | 93 | ota_open |
+| clock_nodes (mV), own row | 100 max | 90.7 | 80.6 | 89.9 | 95.8 | 81.7 | clkgen |
+| turn_off_order (ps), own row | 20 min | 127.6 | 249.8 | 248.9 | 71.2 | 84.2 | clkgen |
+
+| row | limit | figure | bench |
 |---|---|---|---|
-| settling | 40 ns max | 9.59 ns | stage_step |
-| slew_rate | 150 V/us min | 354 V/us | stage_step |
-| function | 4 mV max | 2.98 mV | stage_step |
-| function_typical | 4 mV max | 3.11 mV | stage_sequence |
-| supply_current | 1.3 mA max | 0.712 mA | stage_step |
-| dc_gain | 60 dB min | 63.45 dB | ota_open |
-| phase_margin | 60 deg min | 77.4 deg at 48.9 MHz | stage_loop |
-| hold_phase_margin | 60 deg min | 77.2 deg at 52.2 MHz | stage_loop |
-| cmfb_phase_margin | 60 deg min | 112 deg at 6.4 MHz | stage_loop |
-| startup | 3 us max | 0.50 us | stage_startup |
-| clock_gap | 0.3 ns min | 0.51 ns | clkgen |
-| offset, 30 samples | 1.5 mV sigma max | 3.08 mV (27 C), 3.43 mV (125 C), not met | stage_offset |
-| noise (stretch) | 150 uV max | 129 uV, a .noise estimate of p2 alone | stage_noise |
+| function_typical | 4 mV max | 1.02 mV at tt; 1.74 mV at slow_hot and 1.59 mV at fast_cold, run outside CI | stage_sequence |
+| offset, 30 samples | 1.5 mV sigma max | 0.90 mV at tt, 27 C; 0.94 mV at tt, 125 C; 1.04 mV at fast_hot, 125 C, run outside CI | stage_offset |
+| noise (stretch) | 150 uV max | a .noise estimate of p2 alone, printed by `signoff run` | stage_noise |
 | thd (stretch), model_settling | | not built, the model is pending | model |
 
 The offset row takes the worse of two readings of a zero sample, both divided
-by 1 + G: the output just before p2e falls (1.16 mV sigma at 27 C) and the held
-output late in p1 (3.08 mV). Only the second misses the limit, for the reason
-given in `doc/notes/held-offset.md`.
+by 1 + G: the output just before p2e falls and the held output late in p1
+(`doc/notes/held-offset.md`). The drawn OTA alone is signed off by
+`signoff run signoff/alpfold_ota.toml`: zero DRC errors, an LVS match and its
+gain row at every corner, SIGNOFF PASS.
 
-The whole `signoff run` of this version (`make test`, schematic) gives these
-worst-case figures at the five corners. Rows outside their limits at a corner
-other than tt stand in `signoff/pending`.
+Outside CI: the crossings of the ranges are in `doc/crossings.md`, the
+steady-state check of the transient benches in `doc/steady-state.md`, and the
+over-range sequence at slow_hot and fast_cold in `doc/design_review.rst` (R1).
+The datasheet is not written yet.
 
-| row | tt | slow_hot | slow_cold | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| settling (ns) | 9.59 | 32.2 | 18.3 | 17.2 | 9.51 |
-| slew_rate (V/us) | 354 | 408 | 226 | 344 | 615 |
-| function (mV) | 2.98 | 12.2 | 4.45 | 3.16 | 1.89 |
-| dc_gain (dB) | 63.4 | 57.9 | 62.5 | 66.6 | 77.5 |
-| phase_margin (deg) | 77.4 | 78.4 | 77.0 | 74.7 | 58.7 |
-| hold_phase_margin (deg) | 77.2 | 79.3 | 74.8 | 75.7 | 59.4 |
-| cmfb_phase_margin (deg) | 112 | 116 | 111 | 111 | 128 |
-| startup (us) | 0.50 | 0.60 | 0.80 | 1.30 | 1.50 |
-| clock_gap (ns) | 0.51 | 0.80 | 0.51 | 0.36 | 0.55 |
-
-Other figures of the tt runs: the x common mode at the end of p2 is 0.564 V,
-the clamp turns on 1.29 ns into a full-scale step, and the enhancer rests at
-0.21 uA. In its own charge-amplifier bench (`ota_slew`), the OTA slews at
-243 V/us and the enhancer's output cascode M13 peaks at 892 uA while M5 stays
-at 219 uA.
-
-One clock period of the whole stage takes about 6.2 s of CPU time in ngspice
-(stage_step at tt, 4.45 periods in 27.7 s of one thread, the deck of the whole `signoff run` above).
+`stage_step` at tt, 4.45 clock periods with the extracted OTA, took 129 s on
+one thread, extraction included, with seven other simulations on the machine.
+The last recorded run of the whole of CI (`.ci/run` on a clean clone) took
+31 minutes.
 
 ## Commands
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off
-command of this machine. Both commands below install the Python packages
-themselves.
+`$PDK_ROOT` with its KLayout PCells (`$PYTHON_EXE` names the Python that
+imports them), Python 3 with NumPy, pytest and the `klayout` package, and
+`signoff`, the sign-off command of this machine. Both commands below install
+the Python packages themselves and build the layout.
 
 ```
-make stage    # stage_step at tt, prints its figures
-make test     # measurement tests, signoff run on each configuration, the pending list
+make stage    # draws the OTA, runs stage_step at tt and prints its figures
+make test     # measurement and rule-script tests, the layout and its own rule check,
+              # signoff run on each configuration in signoff/, the pending list
 ```
 
-`make test` runs `signoff run` whole on every configuration in `signoff/` and
-then prints `signoff/pending`. The last line of `signoff run` is its verdict,
-and only SIGNOFF PASS is signed off. While rows and parts are pending it ends
-in SIGNOFF OPEN.
+`make test` runs `signoff run` whole on `signoff/alpfold_ota.toml` (the drawn
+OTA) and `signoff/alpfold.toml` (the stage), then prints `signoff/pending`.
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+off. While rows and parts of the specification are pending, the stage ends in
+SIGNOFF OPEN.
+
+The layout has targets of its own, which `make test` calls as well:
+
+```
+make layout       # build/gds/alp_ota.gds from the kit's PCells
+make rules        # layout/check_rules.py on it: LU.b and the wide-metal spacing
+make layout-png   # doc/alp_ota_layout.png
+```
+
+Runs too long for CI are make targets, each recorded in `doc/` with the
+command that made it:
+
+```
+make levels       # starting levels of the transient benches, benches/stage_levels.inc
+make steady       # stage_step for 20 periods at every corner against the bench (doc/steady-state.md)
+make crossings    # block benches at the crossings of the ranges (doc/crossings.md)
+```
 
 ## Layout of the repository
 
@@ -149,6 +174,9 @@ in SIGNOFF OPEN.
 | `spice/` | the hand-written subcircuits, one block a file |
 | `benches/` | ngspice decks, and `measure.py`, which reads their wrdata files |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of `measure.py`, with malformed inputs in `tests/cases/` |
-| `doc/design_review.rst` | the review table of the plan |
+| `layout/` | the OTA's layout script, the own rule check and the layout plot |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `tests/` | tests of `measure.py`, the levels and rule scripts and the clock bench's net list; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/design_review.rst` | the review tables of the plan, of the first cut and of the hold change |
+| `doc/crossings.md`, `doc/steady-state.md` | records of the runs outside CI |
 | `doc/notes/` | design failures met on the way, with cause and fix |

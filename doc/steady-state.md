@@ -24,7 +24,8 @@ row runs too. It reads x, the outputs, vcmfb and the references 45 ns into
 the last period and writes the file. A deck picks its row by supply and
 temperature. Every run starts from the levels already in the file, and the
 script prints how far each level moved. When a starting level moves by more
-than 2 mV, run it again. One round takes about 6 minutes on three cores.
+than 2 mV, run it again. A round runs six 20-period simulations of about
+9 CPU minutes each with the extracted OTA.
 
 The levels must be made again after any change to a circuit the stage uses.
 With stale levels the benches read a start-up transient again, which
@@ -34,16 +35,16 @@ that is not in the file starts from the tt levels. A crossing, for example ff
 at 1.08 V and 125 C, starts from the levels of the corner with the same pair
 (slow_hot here), so its figures need a longer run.
 
-These are the levels of this version (schematic).
+These are the levels of this version (extracted OTA, the rest schematic).
 
 | run | vdd (V) | temp (C) | outcm (V) | xcm (V) | vcmfb (V) | vcmi (V) | vcmo (V) | vbcm (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | 0.5933 | 0.5498 | 0.4010 | 0.5749 | 0.5984 | 0.3913 |
-| tt at 125 C | 1.2 | 125 | 0.6295 | 0.5676 | 0.3756 | 0.5756 | 0.6000 | 0.3458 |
-| slow_hot | 1.08 | 125 | 0.5354 | 0.6253 | 0.4118 | 0.6390 | 0.5411 | 0.4015 |
-| slow_cold | 1.08 | -40 | 0.5283 | 0.6285 | 0.4598 | 0.6403 | 0.5460 | 0.4552 |
-| fast_cold | 1.32 | -40 | 0.6559 | 0.4895 | 0.3756 | 0.5194 | 0.6542 | 0.3661 |
-| fast_hot | 1.32 | 125 | 0.6637 | 0.4956 | 0.2990 | 0.5183 | 0.6499 | 0.2897 |
+| tt | 1.2 | 27 | 0.6022 | 0.5779 | 0.3067 | 0.5727 | 0.6001 | 0.3016 |
+| tt at 125 C | 1.2 | 125 | 0.5882 | 0.5761 | 0.2324 | 0.5743 | 0.5967 | 0.2396 |
+| slow_hot | 1.08 | 125 | 0.5300 | 0.6470 | 0.2884 | 0.6384 | 0.5401 | 0.2878 |
+| slow_cold | 1.08 | -40 | 0.5365 | 0.6490 | 0.3906 | 0.6409 | 0.5431 | 0.3826 |
+| fast_cold | 1.32 | -40 | 0.6703 | 0.5157 | 0.3000 | 0.5159 | 0.6582 | 0.2941 |
+| fast_hot | 1.32 | 125 | 0.6411 | 0.5042 | 0.1769 | 0.5144 | 0.6525 | 0.1974 |
 
 ## Bench against the steady state
 
@@ -70,60 +71,59 @@ to `build/steady/steady.md`.
 
 ## Result
 
-`make steady` on this version, every corner, schematic. Every compared figure
-is within its aim, so the CI bench needs no more periods.
+`make steady JOBS=2` on this version, every corner, extracted OTA. Every
+compared figure is within its aim, so the CI bench needs no more periods.
 
-| corner | figure | bench | steady | difference | aim met |
-|---|---|---|---|---|---|
-| tt | settle_ns | 10.06 | 10.08 | -0.02 | yes |
-| tt | slew_vus | 348.4 | 348.2 | +0.2 | yes |
-| tt | final_error_mv | 2.950 | 2.949 | +0.001 | yes |
-| tt | idd_ma | 0.7395 | 0.7395 | 0.0000 | yes |
-| tt | cm_excursion_mv | 34.1 | 34.0 | +0.1 | |
-| tt | bias_dip_mv | 21.8 | 21.8 | 0.0 | |
-| slow_hot | settle_ns | 19.74 | 19.72 | +0.02 | yes |
-| slow_hot | slew_vus | 400.1 | 400.6 | -0.5 | yes |
-| slow_hot | final_error_mv | 7.899 | 7.914 | -0.016 | yes |
-| slow_hot | idd_ma | 0.7284 | 0.7283 | +0.0001 | yes |
-| slow_hot | cm_excursion_mv | 96.5 | 96.6 | 0.0 | |
-| slow_hot | bias_dip_mv | 25.0 | 25.0 | 0.0 | |
-| slow_cold | settle_ns | 17.56 | 17.49 | +0.08 | yes |
-| slow_cold | slew_vus | 215.7 | 217.5 | -1.9 | yes |
-| slow_cold | final_error_mv | 2.916 | 2.972 | -0.057 | yes |
-| slow_cold | idd_ma | 0.7276 | 0.7272 | +0.0003 | yes |
-| slow_cold | cm_excursion_mv | 85.9 | 85.6 | +0.2 | |
-| slow_cold | bias_dip_mv | 13.6 | 8.8 | +4.9 | |
-| fast_cold | settle_ns | 17.22 | 17.22 | 0.00 | yes |
-| fast_cold | slew_vus | 345.3 | 344.8 | +0.4 | yes |
-| fast_cold | final_error_mv | 3.124 | 3.128 | -0.004 | yes |
-| fast_cold | idd_ma | 0.7593 | 0.7593 | 0.0000 | yes |
-| fast_cold | cm_excursion_mv | 24.2 | 24.3 | -0.1 | |
-| fast_cold | bias_dip_mv | 18.7 | 18.6 | +0.1 | |
-| fast_hot | settle_ns | 10.04 | 10.04 | 0.00 | yes |
-| fast_hot | slew_vus | 624.8 | 624.4 | +0.4 | yes |
-| fast_hot | final_error_mv | 0.913 | 0.812 | +0.101 | yes |
-| fast_hot | idd_ma | 0.9400 | 0.9403 | -0.0003 | yes |
-| fast_hot | cm_excursion_mv | 190.6 | 190.0 | +0.6 | |
-| fast_hot | bias_dip_mv | 51.7 | 52.2 | -0.5 | |
+| corner | figure | bench | steady | difference | aim | met |
+|---|---|---|---|---|---|---|
+| tt | settle_ns | 25.13 | 25.12 | +0.00707 | 5 % | yes |
+| tt | slew_vus | 214.7 | 214.8 | -0.0195 | 5 % | yes |
+| tt | final_error_mv | 0.8604 | 0.8627 | -0.00238 | 0.3 | yes |
+| tt | idd_ma | 0.7574 | 0.7574 | +1.04e-05 | 1 % | yes |
+| tt | cm_excursion_mv | 82.67 | 82.68 | -0.00722 |  |  |
+| tt | bias_dip_mv | 3.368 | 3.364 | +0.00311 |  |  |
+| slow_hot | settle_ns | 29.34 | 29.33 | +0.0151 | 5 % | yes |
+| slow_hot | slew_vus | 179.1 | 179.2 | -0.0906 | 5 % | yes |
+| slow_hot | final_error_mv | 1.279 | 1.284 | -0.00513 | 0.3 | yes |
+| slow_hot | idd_ma | 0.7499 | 0.7499 | +1.25e-05 | 1 % | yes |
+| slow_hot | cm_excursion_mv | 47.94 | 47.96 | -0.0255 |  |  |
+| slow_hot | bias_dip_mv | 3.143 | 3.147 | -0.0044 |  |  |
+| slow_cold | settle_ns | 25.97 | 25.93 | +0.0314 | 5 % | yes |
+| slow_cold | slew_vus | 182.3 | 182.9 | -0.575 | 5 % | yes |
+| slow_cold | final_error_mv | 1.314 | 1.32 | -0.00609 | 0.3 | yes |
+| slow_cold | idd_ma | 0.7412 | 0.7411 | +8.23e-05 | 1 % | yes |
+| slow_cold | cm_excursion_mv | 118.3 | 117.6 | +0.698 |  |  |
+| slow_cold | bias_dip_mv | 2.858 | 2.82 | +0.0386 |  |  |
+| fast_cold | settle_ns | 21.88 | 21.87 | +0.0107 | 5 % | yes |
+| fast_cold | slew_vus | 232.6 | 232.5 | +0.0702 | 5 % | yes |
+| fast_cold | final_error_mv | 1.493 | 1.496 | -0.00294 | 0.3 | yes |
+| fast_cold | idd_ma | 0.7709 | 0.7709 | -3.49e-06 | 1 % | yes |
+| fast_cold | cm_excursion_mv | 92.07 | 92.16 | -0.0912 |  |  |
+| fast_cold | bias_dip_mv | 4.49 | 4.487 | +0.00287 |  |  |
+| fast_hot | settle_ns | 23.99 | 24.03 | -0.0378 | 5 % | yes |
+| fast_hot | slew_vus | 201.2 | 201.2 | +0.0609 | 5 % | yes |
+| fast_hot | final_error_mv | 1.853 | 1.85 | +0.00339 | 0.3 | yes |
+| fast_hot | idd_ma | 0.7944 | 0.7945 | -4.61e-05 | 1 % | yes |
+| fast_hot | cm_excursion_mv | 38.67 | 38.41 | +0.263 |  |  |
+| fast_hot | bias_dip_mv | 7.338 | 7.334 | +0.00399 |  |  |
 
-The largest remaining differences are the final error at fast_hot, where vcmi
-still moves from its operating point, and bias_dip_mv at slow_cold. The latter
-is the depth of a dip about 3 ns wide on vbnc early in the rising step, 13.6 mV
-in the bench and 8.8 mV in the long run, although vbpc and vbnc start that p2
-within 0.2 mV of each other in the two runs. We have not found its cause.
+The largest difference is in cm_excursion_mv at slow_cold, 0.7 mV of 118 mV,
+and every final error agrees within 6 uV.
 
 CPU time of each run, as `benches/steady.py` took it from the operating system
-(user and system time of `signoff sim` and the ngspice run under it):
+(user and system time of `signoff sim` and the ngspice run under it, extraction
+of the OTA included):
 
 | corner | stage_step, 4.45 periods (s) | 20.45 periods (s) |
 |---|---|---|
-| tt | 48.5 | 185.3 |
-| slow_hot | 42.6 | 185.9 |
-| slow_cold | 53.1 | 193.7 |
-| fast_cold | 42.5 | 222.6 |
-| fast_hot | 48.6 | 208.9 |
+| tt | 130.5 | 534.6 |
+| slow_hot | 111.8 | 476.5 |
+| slow_cold | 130.8 | 512.5 |
+| fast_cold | 126.4 | 502.5 |
+| fast_hot | 134.2 | 542.3 |
 
-The whole `make steady` took 8 minutes 15 seconds on three cores.
+The whole `make steady JOBS=2` took 37 minutes on two cores, with six other
+simulations on the machine.
 
 ## Not compared
 
@@ -131,4 +131,5 @@ The whole `make steady` took 8 minutes 15 seconds on three cores.
 run of their own. The levels come from the stage_step samples, and at tt the
 output common mode late in p1 is the same after a step and after a repeated
 sample within 0.2 mV, so we expect those benches to start as close. The
-crossings of the specification's ranges were not run.
+crossings start from the levels of a corner (see above), and
+`doc/crossings.md` gives their figures.

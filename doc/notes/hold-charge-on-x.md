@@ -39,3 +39,10 @@ the rest from the hold loop's finite gain, (C3 + Cx) / (C3 A).
 The hold loop's gain error is the largest term left. It grows as the OTA gain
 falls at the hot corners, so those runs decide whether the OTA needs more gain
 or the x node less capacitance.
+
+## Later change
+
+The second p0 pulse was removed again once S4, S5 and S8 opened NMOS half
+first, because clearing x before the hold multiplied the OTA offset in the
+held output (see the notes on the held offset, the turn-off order and the
+switch step on x).
