@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 3
 LEVELS_FLAGS ?=
 
-.PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady crossings clean
+.PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady crossings model tone-check plots clean
 
 # main bench at tt, figures printed
 stage: setup layout
@@ -36,6 +36,10 @@ signoff: layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
+# the model bench alone: block runs, parameters, Icarus and Verilator, at tt
+model: setup layout
+	signoff sim signoff/alpfold.toml model --corner tt --out build/model
+
 # long runs outside CI, JOBS simulations at a time
 levels: setup layout
 	$(PYTHON) benches/levels.py --jobs $(JOBS) $(LEVELS_FLAGS)
@@ -48,6 +52,23 @@ CROSSING_BENCHES := ota_open ota_swing clkgen tgate_ron stage_loop stage_step
 crossings: setup layout
 	signoff sim -j $(JOBS) crossings/alpfold_crossings.toml $(CROSSING_BENCHES) --corner slow_cold,slow_fast_passives,fast_slow_passives --out build/crossings/passives
 	signoff sim -j $(JOBS) signoff/alpfold.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.08 --out build/crossings/fast_low
+
+# short coherent tone on the transistor stage against the model, doc/model-harmonics.md
+tone-check: setup layout
+	signoff sim benches/long.toml tone_check --corner tt --out build/tone_check
+
+# the datasheet's plots, doc/*.png, from the runs of make model and make test
+MODEL_RUN := build/model/spec/model/tt
+SIGNOFF_RUN := build/signoff/alpfold/spec
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py all --out doc --netlist extracted \
+		--transistor $(MODEL_RUN)/stage_step --model $(MODEL_RUN)/icarus_step --tone $(MODEL_RUN)/icarus_tone \
+		--source-step "make model (signoff sim signoff/alpfold.toml model --corner tt)" \
+		--source-model "make model (signoff sim signoff/alpfold.toml model --corner tt), Icarus" \
+		--source-thd "make model (signoff sim signoff/alpfold.toml model --corner tt), Icarus" \
+		--loop $(SIGNOFF_RUN)/stage_loop/tt --source-loop "signoff run signoff/alpfold.toml (make test)" \
+		--offset $(SIGNOFF_RUN) --source-offset "signoff run signoff/alpfold.toml (make test)"
 
 clean:
 	rm -rf build

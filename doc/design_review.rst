@@ -96,8 +96,8 @@ Findings of the first review
      - The headroom condition of the enhancer assumed vcmi at its floor.
      - degrades margin
      - vcmi comes from a replica of the pair and tail in alp_bias.
-     - stage_step at slow_cold (xcm_v); the headroom table of the datasheet
-       (not written yet, pending)
+     - stage_step at slow_cold (xcm_v); the headroom table of
+       ``doc/datasheet.md``, with 145 mV of margin at slow_cold
 
 Cases of the second reading
 ---------------------------
@@ -138,10 +138,11 @@ Cases of the second reading
      - The model has constant gain, so its THD cannot show the static
        distortion of the OTA or the signal-dependent resistance of S1.
      - the THD row cannot fail
-     - The model, when it is built, takes an output-dependent gain and the
-       signal-dependent resistance of S1 from block runs, and its harmonics
+     - The model takes its gain against output level from ota_swing and the
+       resistance of S1 against its level from tgate_ron, and its harmonics
        are checked once against a short coherent tone on the transistors.
-     - not built yet; the model and its bench are pending
+     - model (thd_dbc, stretch row thd); ``make tone-check``, recorded in
+       ``doc/model-harmonics.md``
 
 Changes since the review
 ------------------------
@@ -326,3 +327,27 @@ each. Figures are from the design as committed, extracted OTA.
        0.356 and beta_hold 0.213 / 0.224 / 0.214 at tt / slow_cold /
        fast_hot. The hold margin needs no Cxd, so it is not built.
      - stage_loop (pm_hold_deg) at every corner, 62.7 deg or more
+
+Findings while building the model
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model takes the OTA's static output current at once, so after a
+       full-scale step it overshoots by about 150 mV where the extracted
+       stage overshoots by 40 mV, and its 20 to 80 % slew is 229.6 V/us
+       against 214.7 V/us. The clamp diodes of the transistors turn on about
+       2 ns into the step, which a static current table does not see.
+     - degrades the model's edge; settling still agrees within 6.4 %
+     - None in this version. The model bench prints the slew of both, so a
+       change that widens the gap shows.
+     - model (settle_error_pct, slew_vus_transistor, slew_vus_icarus,
+       slew_vus_verilator) at tt

@@ -18,6 +18,11 @@ does not have (`doc/notes/enhancer-cascodes.md`). At rest the clamp diodes sit
 in subthreshold, held there by a replica of the clamp in the bias
 (`doc/notes/enhancer-rest.md`).
 
+A real-number SystemVerilog model of the stage (`model/alp_stage.sv`) runs in
+Icarus Verilog and Verilator. Its bench takes the parameters from block runs
+with the drawn OTA at the same corner, compares its settling with the
+transistors, and carries the long THD record.
+
 ## Block diagram
 
 ```
@@ -83,6 +88,10 @@ The switch sizes are `alp_tgate_loop` (NMOS 24 / 0.4 um, PMOS 54 / 0.2 um),
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, describes the stage for a designer who
+integrates it, with its plots, the headroom of the enhancer, the area and the
+model. The table here is the short form.
+
 The OTA is drawn (`layout/alp_ota.py`, 9739 um2) and every stage figure below
 comes from the extracted OTA inside the stage; the switches, capacitors, bias,
 CMFB and clock generator are schematics with junction areas on every device
@@ -111,8 +120,9 @@ and holds every row. The clock generator's figures are from its schematic.
 |---|---|---|---|
 | function_typical | 4 mV max | 1.02 mV at tt; 1.74 mV at slow_hot and 1.59 mV at fast_cold, run outside CI | stage_sequence |
 | offset, 30 samples | 1.5 mV sigma max | 0.90 mV at tt, 27 C; 0.94 mV at tt, 125 C; 1.04 mV at fast_hot, 125 C, run outside CI | stage_offset |
-| noise (stretch) | 150 uV max | a .noise estimate of p2 alone, printed by `signoff run` | stage_noise |
-| thd (stretch), model_settling | | not built, the model is pending | model |
+| noise (stretch) | 150 uV max | 123.6 uV at tt, a .noise estimate of p2 alone | stage_noise |
+| model_settling | 10 % max | 6.39 % at tt, model against the transistors of the same run | model |
+| thd (stretch) | -60 dBc max | -60.46 dBc at tt, model | model |
 
 The offset row takes the worse of two readings of a zero sample, both divided
 by 1 + G: the output just before p2e falls and the held output late in p1
@@ -122,8 +132,9 @@ gain row at every corner, SIGNOFF PASS.
 
 Outside CI: the crossings of the ranges are in `doc/crossings.md`, the
 steady-state check of the transient benches in `doc/steady-state.md`, and the
-over-range sequence at slow_hot and fast_cold in `doc/design_review.rst` (R1).
-The datasheet is not written yet.
+over-range sequence at slow_hot and fast_cold in `doc/design_review.rst` (R1),
+and the model's harmonics against a short tone on the transistors in
+`doc/model-harmonics.md`.
 
 `stage_step` at tt, 4.45 clock periods with the extracted OTA, took 129 s on
 one thread, extraction included, with seven other simulations on the machine.
@@ -134,9 +145,11 @@ The last recorded run of the whole of CI (`.ci/run` on a clean clone) took
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in
 `$PDK_ROOT` with its KLayout PCells (`$PYTHON_EXE` names the Python that
-imports them), Python 3 with NumPy, pytest and the `klayout` package, and
-`signoff`, the sign-off command of this machine. Both commands below install
-the Python packages themselves and build the layout.
+imports them), Icarus Verilog and Verilator (with g++) for the stage model,
+Python 3 with NumPy, pytest and the `klayout` package, and `signoff`, the
+sign-off command of this machine. `.ci/run` installs Icarus Verilog, Verilator
+and g++ from Debian's packages where they are missing. Both commands below
+install the Python packages themselves and build the layout.
 
 ```
 make stage    # draws the OTA, runs stage_step at tt and prints its figures
@@ -165,6 +178,15 @@ command that made it:
 make levels       # starting levels of the transient benches, benches/stage_levels.inc
 make steady       # stage_step for 20 periods at every corner against the bench (doc/steady-state.md)
 make crossings    # block benches at the crossings of the ranges (doc/crossings.md)
+make tone-check   # a short coherent tone on the transistors against the model (doc/model-harmonics.md)
+```
+
+The model bench alone, and the datasheet's plots from its run and from the
+last `make test`, which need matplotlib (the target installs it):
+
+```
+make model        # block runs, model parameters, Icarus and Verilator, at tt
+make plots        # doc/step_response.png, loop_gain.png, offset_spread.png, model_thd.png
 ```
 
 ## Layout of the repository
@@ -175,8 +197,10 @@ make crossings    # block benches at the crossings of the ranges (doc/crossings.
 | `benches/` | ngspice decks, and `measure.py`, which reads their wrdata files |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the OTA's layout script, the own rule check and the layout plot |
+| `model/` | the real-number stage model and its testbench, the driver for both simulators, the model bench and the tone check |
 | `crossings/` | the configuration of the crossings, outside CI |
-| `tests/` | tests of `measure.py`, the levels and rule scripts and the clock bench's net list; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | tests of `measure.py`, the model bench, the model in both simulators, the levels and rule scripts and the clock bench's net list; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/design_review.rst` | the review tables of the plan, of the first cut and of the hold change |
-| `doc/crossings.md`, `doc/steady-state.md` | records of the runs outside CI |
+| `doc/datasheet.md` | the datasheet, with its plots and `doc/plots.py`, which makes them |
+| `doc/crossings.md`, `doc/steady-state.md`, `doc/model-harmonics.md` | records of the runs outside CI |
 | `doc/notes/` | design failures met on the way, with cause and fix |
