@@ -1,13 +1,22 @@
 #!/usr/bin/env python3
 """Draws alp_ota in rows of the kit's PCells and writes its GDS."""
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 from collections import namedtuple
 
 PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[0:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp folder and
+# deletes them after loading, so two builds at once (the planted faults) delete each other's files.
+# Each build gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="alp_ota_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
