@@ -138,8 +138,12 @@ and the model's harmonics against a short tone on the transistors in
 
 `stage_step` at tt, 4.45 clock periods with the extracted OTA, took 129 s on
 one thread, extraction included, with seven other simulations on the machine.
-The last recorded run of the whole of CI (`.ci/run` on a clean clone) took
-31 minutes.
+The last recorded run of the whole of CI (`.ci/run` on a clean clone of the
+version before this note was written, 8 cores, nothing else running) took
+29 minutes: 23 for the stage's rows, 4.5 for its three planted faults, and
+the rest for the tests, the layout and the OTA's configuration. Both
+configurations ended in SIGNOFF PASS. The 60 runs of stage_offset take about
+60 % of the simulation time.
 
 ## Commands
 
@@ -157,11 +161,12 @@ make test     # measurement and rule-script tests, the layout and its own rule c
               # signoff run on each configuration in signoff/, the pending list
 ```
 
-`make test` runs `signoff run` whole on `signoff/alpfold_ota.toml` (the drawn
-OTA) and `signoff/alpfold.toml` (the stage), then prints `signoff/pending`.
+`make test` runs `signoff run` whole on `signoff/alpfold.toml` (the stage)
+and `signoff/alpfold_ota.toml` (the drawn OTA), then prints `signoff/pending`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. While rows and parts of the specification are pending, the stage ends in
-SIGNOFF OPEN.
+off. `signoff/pending` still lists the lower-power speed setting, which is
+later work, and two rows where the kit's DRC deck misses part of a rule, for
+which `layout/check_rules.py` stands in.
 
 The layout has targets of its own, which `make test` calls as well:
 
