@@ -189,6 +189,13 @@ smallest margin, 99 mV, is at slow_hot.
 Only the OTA is drawn. The bias's 16 pF of decoupling is the largest single
 part of the estimate.
 
+![OTA layout](alp_ota_layout.png)
+
+The drawn OTA as `make layout-png` renders it (`layout/plot_layout.py` on
+`build/gds/alp_ota.gds` of this version): the input pair in common centroid
+with dummies, the fold sources, cascodes and sinks, and the enhancer's
+interdigitated 1:m:n mirrors.
+
 ## Model
 
 `model/alp_stage.sv` is a real-number SystemVerilog model of the stage that
