@@ -63,7 +63,7 @@ SIGNOFF_RUN := build/signoff/alpfold/spec
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py all --out doc --netlist extracted \
-		--transistor $(MODEL_RUN)/stage_step --model $(MODEL_RUN)/icarus_step --tone $(MODEL_RUN)/icarus_tone \
+		--transistor $(MODEL_RUN)/stage_step --model $(MODEL_RUN)/icarus --tone $(MODEL_RUN)/icarus \
 		--source-step "make model (signoff sim signoff/alpfold.toml model --corner tt)" \
 		--source-model "make model (signoff sim signoff/alpfold.toml model --corner tt), Icarus" \
 		--source-thd "make model (signoff sim signoff/alpfold.toml model --corner tt), Icarus" \

@@ -18,8 +18,7 @@ Voutn outn cmo 0
 * CMFB fixture, the DC law of the switched-capacitor CMFB
 Bcm vcmfb 0 V = 0.5*(V(outp)+V(outn)) + V(vbcm) - V(vcmo)
 
-* what else sits on x in p2: S4 and S5 closed, S7 and S9 open, and the wiring of x, C1's top and
-* C2's left plates as in alp_sc
+* the switches on x in p2: S4 and S5 closed, S7 and S9 open; the model bench adds the wiring from alp_sc
 XS4p inp inp vdd 0 vdd 0 alp_tgate_track
 XS4n inn inn vdd 0 vdd 0 alp_tgate_track
 XS5p inp inp vdd 0 vdd 0 alp_tgate_track
@@ -29,8 +28,6 @@ XS7n inn c3n 0 vdd vdd 0 alp_tgate_ref
 Vc3p c3p vcmi 0
 Vc3n c3n vcmi 0
 XS9 inp inn 0 vdd vdd 0 alp_tgate_loop
-XCwxp inp 0 cparasitic c=70f
-XCwxn inn 0 cparasitic c=70f
 
 .option method=gear reltol=1e-4
 
@@ -55,7 +52,8 @@ echo "id_small_ua = $&id_pos_small"
 echo "id_large_ua = $&id_pos_large"
 echo "id at -0.1 and -0.4 V (uA): $&id_neg_small $&id_neg_large"
 
-* x-node capacitance per side from the current of one input source in the differential mode
+* capacitance of the OTA input and the switches on x, per side, from one input source's current in
+* the differential mode
 op
 ac lin 1 10meg 10meg
 let cx = abs(imag(i(Einp)))/(2*pi*10e6*0.5)

@@ -2,7 +2,6 @@
 """Model bench: block runs at the corner, the stage model's parameters, both simulators, and the model against the transistors."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -25,7 +24,6 @@ DRAWN_CELL = "alp_ota"
 SIMULATORS = ("icarus", "verilator")
 
 BLOCK_DECKS = ("ota_open", "ota_swing", "ota_iv", "tgate_ron", "clkgen", "capacitors", "stage_step")
-SWING_SHIFTS = (0.0, 0.2, -0.2, 0.4, -0.4)
 SWING_GAINS = ("gain_db_zero", "gain_db_pos_half", "gain_db_neg_half", "gain_db_pos", "gain_db_neg")
 CLOCK_DELAYS = {
     "D_CLK_P1E_FALL": "delay_clk_p1e_fall_ns",
@@ -40,6 +38,7 @@ CLOCK_DELAYS = {
     "D_CLK_P1E_RISE": "delay_clk_p1e_rise_ns",
 }
 CAPACITORS = {"C1": "xc1p", "C2": "xc2p", "C3": "xc3p", "CL": "xclp"}
+X_WIRING = ("xwxp", "xwtp", "xwlp")  # x, C1's top and C2's left plates, all on x in p2
 T_CLK = 100e-9
 TONE_SAMPLES = 1024
 TONE_BIN = 509
@@ -114,8 +113,8 @@ def gain_table(swing_log):
         outputs = [float(field) * 1e-3 for field in match.group(1).replace("\"", " ").split()]
     except ValueError:
         raise BenchError(f"ota_swing: garbled differential outputs '{match.group(1).strip()}'") from None
-    if len(outputs) != len(SWING_SHIFTS):
-        raise BenchError(f"ota_swing printed {len(outputs)} differential outputs, need {len(SWING_SHIFTS)}")
+    if len(outputs) != len(SWING_GAINS):
+        raise BenchError(f"ota_swing printed {len(outputs)} differential outputs, need {len(SWING_GAINS)}")
     order = np.argsort(outputs)
     vod = np.array(outputs)[order]
     if np.any(np.diff(vod) <= 0):
@@ -252,8 +251,8 @@ def run_deck(name, text, folder):
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    except OSError as error:
         raise BenchError(f"{name}: ngspice did not run: {error}") from None
     log = result.stdout + result.stderr
     (work / "run.log").write_text(log)
@@ -299,7 +298,7 @@ def stage_parameters(runs, vdd):
         "VDD": vdd,
         "T_CLK": T_CLK,
         **{name: figure(cap_figures, f"c_{name.lower()}_ff", "capacitors") * 1e-15 for name in CAPACITORS},
-        "CX": figure(iv_figures, "cx_ff", "ota_iv") * 1e-15,
+        "CX": figure(iv_figures, "cx_ff", "ota_iv") * 1e-15 + sum(wiring_capacitance(SC_NETLIST, name) for name in X_WIRING),
         "CO": output_capacitance(gm, ugf, tau_p, load_capacitance(ROOT / "benches" / "ota_open.sp")),
         "CB": wiring_capacitance(SC_NETLIST, "xwbp"),
         "R_SOURCE": source_resistance(STEP_INPUT),
@@ -338,11 +337,11 @@ def parameter_file(scalars, tables):
 def model_figures(folder, vdd, transistor_ns):
     results = {}
     for simulator in SIMULATORS:
-        step = simulate.run(simulator, folder, "step", folder / f"{simulator}_step")
+        step = simulate.run(simulator, folder, "step", folder / simulator)
         data = measure.read_wrdata(step, "time", "vod", "vid", "p2", "p2e", "p1e")
         settle = measure.settle_ns(data["time"], data["vod"], data["p2"], data["p2e"], vdd)
         slew = measure.slew_vus(data["time"], data["vod"], data["p2"], data["p2e"], vdd)
-        tone = simulate.run(simulator, folder, "tone", folder / f"{simulator}_tone", samples=TONE_SAMPLES, tone_bin=TONE_BIN)
+        tone = simulate.run(simulator, folder, "tone", folder / simulator, samples=TONE_SAMPLES, tone_bin=TONE_BIN)
         _, held = read_tone(tone)
         results[simulator] = (settle, settle_error_pct(settle, transistor_ns), thd_dbc(held, TONE_BIN), slew)
     return results

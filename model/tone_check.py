@@ -51,7 +51,7 @@ def main():
         tone_work, _ = bench.run_deck("stage_tone", bench.assembled(tone_lines[1:], tone_lines[0], header, netlist), folder)
         transistor = transistor_record(tone_work / "stage_tone.dat", vdd, samples)
 
-        record = simulate.run("icarus", folder, "tone", folder / "icarus_tone", samples=samples, tone_bin=tone_bin)
+        record = simulate.run("icarus", folder, "tone", folder / "icarus", samples=samples, tone_bin=tone_bin)
         _, model = bench.read_tone(record)
 
         levels = {"transistor": bench.harmonics_dbc(transistor, tone_bin), "model": bench.harmonics_dbc(model, tone_bin)}

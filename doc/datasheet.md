@@ -225,7 +225,7 @@ version (`make model`, which runs `signoff sim signoff/alpfold.toml model
 | A(vo) | 68.1 dB at 0, 66.1 dB at -0.4 V | ota_swing |
 | TAU_P (one pole) | pole at 96.1 MHz | ota_open, phase at unity gain |
 | VOS | 0 (nominal run) | ota_open |
-| CX, CO | 1570 fF, 264 fF | ota_iv (AC), ota_open |
+| CX, CO | 1570 fF, 264 fF | ota_iv (AC, the OTA input and the switches on x) with the wiring of alp_sc; ota_open |
 | R_S1(level) | 288 ohm at vdd/2 | tgate_ron |
 | phase edges | p2 rises 5.6 ns after the clock | clkgen |
 | C1, C2, C3, CL | 2.00, 2.00, 0.377, 1.00 pF | an AC run of the kit's cap_cmim at the netlist's sizes |
