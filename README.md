@@ -139,11 +139,11 @@ and the model's harmonics against a short tone on the transistors in
 `stage_step` at tt, 4.45 clock periods with the extracted OTA, took 129 s on
 one thread, extraction included, with seven other simulations on the machine.
 The last recorded run of the whole of CI (`.ci/run` on a clean clone of the
-version before this note was written, 8 cores, nothing else running) took
-29 minutes: 23 for the stage's rows, 4.5 for its three planted faults, and
-the rest for the tests, the layout and the OTA's configuration. Both
-configurations ended in SIGNOFF PASS. The 60 runs of stage_offset take about
-60 % of the simulation time.
+commit before this paragraph changed, 8 cores, nothing else running) took
+30.2 minutes, just over its 30-minute aim: 24 for the stage's rows, 4.7 for its three
+planted faults, and the rest for the tests, the layout and the OTA's
+configuration. Both configurations ended in SIGNOFF PASS. The 60 runs of
+stage_offset take about 60 % of the simulation time.
 
 ## Commands
 
