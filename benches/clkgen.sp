@@ -11,7 +11,8 @@ Xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p0 p0b vddclk 0 alp_clkgen
 * switch channels held at vcmi, where x and C3's left plate sit, because the turn-off levels of the
 * p2e switches depend on it
 Iref 0 iref 20u
-Xbias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xtie lp_bias vdd 0 sg13g2_tielo
 Emid midsrc 0 vcmi 0 1
 Rmid midsrc mid 100
 Cmid mid 0 10p

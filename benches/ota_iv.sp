@@ -2,7 +2,8 @@ ota_iv: OTA and bias with the outputs held at vcmo, differential output current 
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 
-Xbias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xtie lp_bias vdd 0 sg13g2_tielo
 Xota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
 
 * inputs at vcmi plus and minus half of vid

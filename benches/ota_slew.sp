@@ -2,7 +2,8 @@ ota_slew: OTA and bias in a charge-amplifier loop (beta 0.41, 2.8 pF per output)
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 
-Xbias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xtie lp_bias vdd 0 sg13g2_tielo
 Xota xp xn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
 
 * stage-like load and feedback

@@ -2,7 +2,8 @@ ota_swing: OTA and bias open loop as ota_open, differential output moved off zer
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 
-Xbias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
+Xtie lp_bias vdd 0 sg13g2_tielo
 Xota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
 
 * load

@@ -3,7 +3,8 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 Vclk clk_source 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_source clk 50
-xstage vdd 0 iref clk vinp vinn outp outn alp_stage
+xstage vdd 0 iref clk lp_bias vinp vinn outp outn alp_core
+xtie lp_bias vdd 0 sg13g2_tielo
 * Newton needs more than its default 100 iterations for the operating point at slow_cold from some
 * starting levels, and the gmin and source stepping that follow then fail
 .option method=gear reltol=1e-4 itl1=500

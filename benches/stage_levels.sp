@@ -2,7 +2,7 @@ stage_levels: whole stage on transistors with the stage_step samples for 20 peri
 .include stage_drive.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
-.include ../spice/alp_stage.spice
+.include ../spice/alp_core.spice
 .include stage_step_input.inc
 
 * The run ends 45 ns into period 20, late in p1 like the start of the transient benches, and

@@ -2,7 +2,7 @@ stage_offset: whole stage on transistors with the sample's mismatch, three zero 
 .include stage_drive.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
-.include ../spice/alp_stage.spice
+.include ../spice/alp_core.spice
 .param vcm={vdd/2}
 
 Vsp sensor_p 0 pwl(0 {vcm} 275n {vcm} 276n {vcm+0.1})

@@ -2,7 +2,7 @@ stage_sequence: whole stage on transistors, 12 samples at 10 MS/s with one 1.5 F
 .include stage_drive.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
-.include ../spice/alp_stage.spice
+.include ../spice/alp_core.spice
 .param vcm={vdd/2}
 
 * pattern 0.1 -0.25 0.4 -0.4 0.3 0.6 -0.4 0.2 -0.35 0.05 0.4 -0.15 V differential

@@ -3,10 +3,11 @@ Vdd vdd 0 pwl(0 0 500n {vdd})
 Iref 0 iref 20u
 Vclk clk_source 0 pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n)
 Rclk clk_source clk 50
-xstage vdd 0 iref clk vinp vinn outp outn alp_stage
+xstage vdd 0 iref clk lp_bias vinp vinn outp outn alp_core
+xtie lp_bias vdd 0 sg13g2_tielo
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
-.include ../spice/alp_stage.spice
+.include ../spice/alp_core.spice
 .param vcm={vdd/2}
 .option method=gear reltol=1e-4
 

@@ -2,7 +2,7 @@ stage_step: whole stage on transistors, -FS, -FS, +FS, -FS samples at 10 MS/s, s
 .include stage_drive.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
-.include ../spice/alp_stage.spice
+.include ../spice/alp_core.spice
 .include stage_step_input.inc
 
 * 4.45 periods read the steps in periods 2 and 3, and make steady runs 20.45 with --at periods=20.45

@@ -2,7 +2,7 @@ stage_tone: whole stage on transistors, a 0.8 Vpp differential tone near Nyquist
 .include stage_drive.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
-.include ../spice/alp_stage.spice
+.include ../spice/alp_core.spice
 .param vcm={vdd/2}
 
 * tone_bin cycles in tone_samples clock periods, after warmup periods

@@ -2,6 +2,7 @@
 """Model bench: block runs at the corner, the stage model's parameters, both simulators, and the model against the transistors."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -226,8 +227,14 @@ def flattened(deck, seen=()):
 
 
 def schematic_cells():
-    library = tomllib.loads(CONFIG.read_text())["library"]
-    return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"] if cell != DRAWN_CELL]
+    config = tomllib.loads(CONFIG.read_text())
+    library = config["library"]
+    cells = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"] if cell != DRAWN_CELL]
+    shared = [Path(os.path.expandvars(path)) for path in config.get("spice", {}).get("include", [])]
+    unresolved = [str(path) for path in shared if "$" in str(path)]
+    if unresolved:
+        raise BenchError(f"unset variable in the configuration's spice include: {', '.join(unresolved)}")
+    return shared + cells
 
 
 def assembled(deck_lines, title, header, netlist):

@@ -1,5 +1,5 @@
 * alp_bias: cascode bias, input and output common-mode references
-.subckt alp_bias iref vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd vss
+.subckt alp_bias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd vss
 
 * Every branch is fed forward from the current forced into iref, so no
 * zero-current state exists and no start-up circuit is needed.
