@@ -360,7 +360,8 @@ def reading_a(time, vod, p2e_falls, sample):
 
 
 def offset_figures(time, vod, vid, p2, p2e, p1e, vdd):
-    samples = [sample for sample in stage_samples(time, vid, p2, p1e, vdd)[1:] if sample.sampled_vid is not None]
+    # The first sample counts here, because the offset run is two periods from stored levels
+    samples = [sample for sample in stage_samples(time, vid, p2, p1e, vdd) if sample.sampled_vid is not None]
     zeros = [sample for sample in samples if abs(sample.sampled_vid) < ZERO_INPUT and sample.held_time is not None]
     knowns = [sample for sample in samples if abs(sample.sampled_vid) >= KNOWN_INPUT]
     if not zeros:

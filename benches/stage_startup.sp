@@ -19,7 +19,7 @@ Rsn sensor_n vinn 200
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(vinp) v(vinn) v(xstage.vcmo) v(xstage.p2) v(xstage.p1e)
-tran 0.2n 3500n uic
+tran 0.4n 3500n uic
 
 let vsupply = v(vdd)
 let vod = v(outp) - v(outn)

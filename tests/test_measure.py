@@ -570,8 +570,32 @@ def test_offset_takes_larger_reading(offset_p2, offset_held, expected):
     assert gain == pytest.approx(0.98, rel=1e-6)
 
 
+def test_offset_counts_first_sample():
+    # Only the first sample is a zero, and its p2 reading (5 mV) and held reading (7 mV) are the ones taken
+    time, clock, vid, vod = offset_record(1e-3, 1e-3, inputs=[0.0, 0.1, 0.002, 0.3, -0.002, 0.02, 0.0])
+    offset, reading_p2, reading_held, gain = measure.offset_figures(
+        time, vod, vid, clock["p2"], clock["p2e"], clock["p1e"], VDD)
+    assert gain == pytest.approx((0.98 * 0.3 + 1.98e-3 - 5e-3) / 0.3, rel=1e-6)
+    assert reading_p2 == pytest.approx(5 / (1 + gain), rel=1e-6)
+    assert reading_held == pytest.approx(7 / (1 + gain), rel=1e-6)
+    assert offset == reading_held
+
+
+def test_offset_two_periods():
+    # The bench's own length: a zero sample, then the known one, read before its p2e falls
+    time, clock = stage_record(2)
+    scale = 1.98
+    vod = held_output(time, [scale * 0.6e-3, 0.98 * 0.2 + scale * 0.6e-3], [scale * -0.9e-3, 0.0], kick=5e-3)
+    offset, reading_p2, reading_held, gain = measure.offset_figures(
+        time, vod, input_steps(time, [0.0, 0.2]), clock["p2"], clock["p2e"], clock["p1e"], VDD)
+    assert gain == pytest.approx(0.98, rel=1e-6)
+    assert reading_p2 == pytest.approx(0.6, rel=1e-6)
+    assert reading_held == pytest.approx(-0.9, rel=1e-6)
+    assert offset == pytest.approx(-0.9, rel=1e-6)
+
+
 @pytest.mark.parametrize("inputs", [
-    [0.0, 0.1, 0.002, 0.3, -0.002, 0.02, 0.0],
+    [0.003, 0.1, 0.002, 0.3, -0.002, 0.02, 0.0],
     [0.0, 0.04, 0.0, -0.03, 0.0, 0.02, 0.0],
 ], ids=["no_zero_sample", "no_known_sample"])
 def test_offset_failures(inputs):

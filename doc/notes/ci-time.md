@@ -1,0 +1,37 @@
+# Shorter offset and start-up runs
+
+The 60 runs of stage_offset and the five of stage_startup took 151 of the
+stage's 170 simulation CPU-minutes in CI, so the second setting's benches are
+paid for there.
+
+## Offset run of two periods
+
+The offset run started from the corner's stored levels and spent three zero
+samples before the 0.2 V one, 410 ns in all. The stored levels are steady
+levels of the same corner, so the mismatch of a sample moves x and the output
+by a few millivolts only, and the first p2 is already steady to a few
+microvolts. The run now holds one zero sample and then the known one, 210 ns,
+and the measurement counts the first sample (it dropped it before).
+
+Same seeds, tt, extracted OTA, offset_mv of each sample:
+
+| run | sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| 410 ns, 27 C | 0.0987 | 1.844 | -0.556 | 0.718 | -0.419 | -0.546 | 0.0808 | 1.027 |
+| 210 ns, 27 C | 0.0990 | 1.845 | -0.553 | 0.719 | -0.418 | -0.542 | 0.0821 | 1.025 |
+| 410 ns, 125 C | 0.2307 | 2.0184 | -0.2846 | 0.6604 | | | | |
+| 210 ns, 125 C | 0.2304 | 2.0185 | -0.2832 | 0.6615 | | | | |
+
+The 410 ns rows at 27 C are from
+`signoff sim signoff/alpfold.toml stage_offset --corner tt --samples 8`, the
+125 C rows from the same with `--samples 4 --at temp=125`, and the 210 ns rows
+from the shortened deck run the same way. The largest difference is 4 uV, and
+the sigma of the eight samples at 27 C is 0.856 mV in both runs.
+
+## Start-up step
+
+stage_startup ran with a 0.2 ns step ceiling for 3.5 us. With 0.4 ns the
+start-up at fast_hot, the slowest corner, read 2.0001 us as before (the held
+samples are 100 ns apart, so the figure moves only by whole periods), and the
+run took 508 s instead of 625 s. The run keeps its 3.5 us, so a start-up up to
+the 3 us limit still reads as a figure.
