@@ -6,13 +6,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 3
 LEVELS_FLAGS ?=
 
-.PHONY: stage test setup measure-tests layout rules layout-png signoff pending levels steady crossings model tone-check plots clean
+.PHONY: stage test setup measure-tests layout rules layout-png logic signoff pending levels steady crossings mode-corners model tone-check plots clean
 
 # main bench at tt, figures printed
 stage: setup layout
 	signoff sim signoff/alpfold.toml stage_step --corner tt
 
-test: setup measure-tests layout rules signoff pending
+test: setup measure-tests layout rules logic signoff pending
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
@@ -30,7 +30,11 @@ rules: layout
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/gds/alp_ota.gds doc/alp_ota_layout.png
 
-signoff: layout
+# the controller through the stock OpenROAD flow, and its gates as a SPICE subcircuit in build/logic
+logic:
+	logic/build.sh
+
+signoff: layout logic
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -52,6 +56,11 @@ CROSSING_BENCHES := ota_open ota_swing clkgen tgate_ron stage_loop stage_step
 crossings: setup layout
 	signoff sim -j $(JOBS) crossings/alpfold_crossings.toml $(CROSSING_BENCHES) --corner slow_cold,slow_fast_passives,fast_slow_passives --out build/crossings/passives
 	signoff sim -j $(JOBS) signoff/alpfold.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.08 --out build/crossings/fast_low
+
+# the two mode changes at the four corners that CI leaves out, doc/notes/mode-controller.md
+MODE_CORNERS := slow_hot,slow_cold,fast_cold,fast_hot
+mode-corners: setup layout logic
+	signoff sim -j 2 signoff/alpfold.toml mode_enter mode_leave --corner $(MODE_CORNERS) --out build/mode_corners
 
 # short coherent tone on the transistor stage against the model, doc/model-harmonics.md
 tone-check: setup layout

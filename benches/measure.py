@@ -22,6 +22,8 @@ KNOWN_INPUT = 50e-3
 P2E_LEAD = 0.2e-9  # reading before an early phase falls
 STARTUP_ERROR = 4e-3
 STARTUP_COMMON_MODE = 20e-3
+MIN_MODE_SAMPLES = 2  # samples flagged valid on each side of a mode change
+VALID_ERROR = 4e-3  # held error allowed on a sample flagged valid
 
 GAP_NAMES = {
     frozenset(("p1", "p0")): "gap_p1_p0_ns",
@@ -382,6 +384,46 @@ def offset_figures(time, vod, vid, p2, p2e, p1e, vdd):
     return offset, offset_p2, offset_held, gain
 
 
+# mode_enter and mode_leave figures
+
+def logic_level(time, signal, when, vdd, name):
+    value = value_at(time, signal, when)
+    if 0.1 * vdd < value < 0.9 * vdd:
+        raise MeasureError(f"{name} is {value:.3f} V at {when * 1e9:.3f} ns, neither low nor high")
+    return value > vdd / 2
+
+
+def mode_change(time, vod, vid, p2, p1e, valid, vdd):
+    """Held error of every sample flagged valid, read where the next stage reads both, around one fall of valid."""
+    falls = crossings(time, valid, vdd / 2, -1)
+    if not falls.size:
+        raise MeasureError("valid never falls, so the record does not show a change of setting")
+    fall = falls[0]
+
+    samples = counted_samples(stage_samples(time, vid, p2, p1e, vdd))
+    flagged = [sample for sample in samples if logic_level(time, valid, sample.held_time, vdd, "valid")]
+    before = [sample for sample in flagged if sample.held_time < fall]
+    after = [sample for sample in flagged if sample.held_time > fall]
+    for side, group in (("before", before), ("after", after)):
+        if len(group) < MIN_MODE_SAMPLES:
+            raise MeasureError(f"{len(group)} samples flagged valid {side} valid falls, need {MIN_MODE_SAMPLES}")
+
+    worst = max(held_error(time, vod, sample) for sample in flagged)
+
+    # The blanking count is set from this figure: samples after the change, flagged or not,
+    # up to the last one whose held error is over the band
+    changed = [held_error(time, vod, sample) for sample in samples if sample.held_time > fall]
+    unsettled = [k for k, error in enumerate(changed) if error > VALID_ERROR]
+    return {
+        "worst_error_mv": worst * 1e3,
+        "valid_before": len(before),
+        "valid_after": len(after),
+        "blanked_samples": len(samples) - len(flagged),
+        "samples_to_settle": unsettled[-1] + 1 if unsettled else 0,
+        "valid_fall_ns": fall * 1e9,
+    }
+
+
 # stage_startup figure
 
 def startup_us(time, vsupply, vod, vid, outcm, vcmo, p2, p1e, vdd):
@@ -605,6 +647,13 @@ def bench_stage_startup(folder, vdd):
     return {"startup_us": startup}
 
 
+def bench_mode(name):
+    def bench(folder, vdd):
+        data = read_wrdata(folder / f"{name}.dat", "time", "vod", "vid", "p2", "p1e", "valid")
+        return mode_change(data["time"], data["vod"], data["vid"], data["p2"], data["p1e"], data["valid"], vdd)
+    return bench
+
+
 def bench_clkgen(folder, vdd):
     names = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "p0", "p0b", "nmos_off", "pmos_off")
     data = read_wrdata(folder / "clkgen.dat", "time", *names)
@@ -636,6 +685,8 @@ BENCHES = {
     "stage_sequence": bench_stage_sequence,
     "stage_offset": bench_stage_offset,
     "stage_startup": bench_stage_startup,
+    "mode_enter": bench_mode("mode_enter"),
+    "mode_leave": bench_mode("mode_leave"),
     "clkgen": bench_clkgen,
     "stage_loop": bench_stage_loop,
 }

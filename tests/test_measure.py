@@ -537,6 +537,86 @@ def test_sequence_error_failures(changes, periods):
         measure.sequence_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
 
 
+# Mode change
+
+MODE_INPUTS = [0.1, 0.4, -0.4, 0.3, -0.35, 0.4, -0.4, 0.4, -0.25, 0.2]
+MODE_ERRORS = [20e-3, -3.1e-3, 0.4e-3, 9e-3, -12e-3, 7e-3, 1.0e-3, 2.5e-3, -0.7e-3, 30e-3]
+VALID_DELAY = 0.5 * NS
+
+
+def mode_record(errors=MODE_ERRORS, low=(3, 6), undecided=None):
+    """valid falls at the falling clock edge that ends p2 of period low[0] and rises at that of low[1]."""
+    edges = [fall(n) + VALID_DELAY for n in low if n is not None]
+    knots = [edge + offset for edge in edges for offset in (0, RAMP / 2, RAMP)]
+    time, clock = stage_record(len(MODE_INPUTS), knots=knots)
+    spans = [(-PERIOD, edges[0])]
+    if len(edges) > 1:
+        spans.append((edges[1], 2 * len(MODE_INPUTS) * PERIOD))
+    valid = pulses(time, spans)
+    if undecided is not None:
+        valid[np.abs(time - held(undecided)) < 2 * NS] = VDD / 2
+    held_values = [value + error for value, error in zip(MODE_INPUTS, errors)]
+    vod = held_output(time, held_values, held_values)
+    return time, clock, input_steps(time, MODE_INPUTS), vod, valid
+
+
+def mode_figures(*record):
+    time, clock, vid, vod, valid = record
+    return measure.mode_change(time, vod, vid, clock["p2"], clock["p1e"], valid, VDD)
+
+
+@pytest.mark.parametrize("first, later", [(-3.1e-3, 2.5e-3), (2.5e-3, -3.1e-3)])
+def test_mode_change_worst_of_flagged_samples(first, later):
+    # the blanked samples 3 to 5 carry the largest errors, which must not count
+    errors = list(MODE_ERRORS)
+    errors[1], errors[7] = first, later
+    figures = mode_figures(*mode_record(errors))
+    assert figures["worst_error_mv"] == pytest.approx(3.1, rel=1e-6)
+    assert figures["valid_before"] == 2
+    assert figures["valid_after"] == 3
+    assert figures["blanked_samples"] == 3
+    assert figures["samples_to_settle"] == 3
+    assert figures["valid_fall_ns"] == pytest.approx((fall(3) + VALID_DELAY + RAMP / 2) / NS, abs=1e-6)
+
+
+@pytest.mark.parametrize("changed, settle", [
+    ({5: 3.9e-3}, 2),
+    ({3: 3.9e-3, 4: -3.9e-3, 5: 1e-3}, 0),
+    ({4: 1e-3, 5: 1e-3}, 1),
+    ({7: -4.2e-3}, 5),
+], ids=["last_blanked_in_band", "all_in_band", "first_only", "flagged_later"])
+def test_mode_change_samples_to_settle(changed, settle):
+    errors = list(MODE_ERRORS)
+    for index, error in changed.items():
+        errors[index] = error
+    assert mode_figures(*mode_record(errors))["samples_to_settle"] == settle
+
+
+def test_mode_change_counts_valid_where_the_next_stage_reads_it():
+    # valid rising one period earlier flags sample 5 and its 7 mV
+    figures = mode_figures(*mode_record(low=(3, 5)))
+    assert figures["worst_error_mv"] == pytest.approx(7, rel=1e-6)
+    assert figures["valid_after"] == 4
+    assert figures["blanked_samples"] == 2
+
+
+@pytest.mark.parametrize("low, undecided, message", [
+    ((None, None), None, "never falls"),
+    ((2, 6), None, "1 samples flagged valid before"),
+    ((3, 8), None, "1 samples flagged valid after"),
+    ((3, None), None, "0 samples flagged valid after"),
+    ((3, 6), 7, "neither low nor high"),
+], ids=["never_falls", "one_before", "one_after", "never_rises", "undecided"])
+def test_mode_change_failures(low, undecided, message):
+    if low[0] is None:
+        time, clock, vid, vod, _ = mode_record()
+        record = (time, clock, vid, vod, np.full_like(time, VDD))
+    else:
+        record = mode_record(low=low, undecided=undecided)
+    with pytest.raises(measure.MeasureError, match=message):
+        mode_figures(*record)
+
+
 # Offset
 
 OFFSET_INPUTS = [0.0, 0.1, 0.0, 0.3, 0.0, 0.02, 0.0]
@@ -1046,6 +1126,25 @@ def test_cli_stage_sequence(tmp_path):
     result, figures = run_cli("stage_sequence", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx({"worst_error_mv": 2.5, "samples_counted": 11, "over_range_samples": 1}, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", ["mode_enter", "mode_leave"])
+def test_cli_mode_change(tmp_path, bench):
+    time, clock, vid, vod, valid = mode_record()
+    write_wrdata(tmp_path / f"{bench}.dat", {"time": time, "vod": vod, "vid": vid, **clock, "valid": valid})
+    result, figures = run_cli(bench, tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = {"worst_error_mv": 3.1, "valid_before": 2, "valid_after": 3, "blanked_samples": 3,
+                "samples_to_settle": 3, "valid_fall_ns": (fall(3) + VALID_DELAY + RAMP / 2) / NS}
+    assert figures == pytest.approx(expected, rel=1e-5)
+
+
+def test_cli_mode_change_needs_valid(tmp_path):
+    time, clock, vid, vod, _ = mode_record()
+    write_wrdata(tmp_path / "mode_enter.dat", {"time": time, "vod": vod, "vid": vid, **clock})
+    result = run_cli("mode_enter", tmp_path)[0]
+    assert_fails(result)
+    assert "column valid missing" in result.stderr
 
 
 def test_cli_stage_offset(tmp_path):

@@ -1,0 +1,60 @@
+// Mode controller of alpfold. It carries the lp pin into the registered bias
+// setting lp_bias and flags with valid the held outputs that are settled samples
+// of the present setting. Every register moves at the falling clock edge, the
+// start of the hold phase, so lp_bias never changes during an amplification and
+// valid is stable when the next stage samples late in the hold phase. After reset
+// and after each change of setting, valid stays low for BLANK_PERIODS clock periods.
+module alp_ctrl #(
+    // Provisional until the low-power bias exists: the bias, vcmfb and the held
+    // output must settle within this many periods at the slowest corner, with margin
+    parameter int BLANK_PERIODS = 16
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic lp,
+    output logic lp_bias,
+    output logic valid
+);
+
+    localparam int COUNT_BITS = $clog2(BLANK_PERIODS);
+    localparam logic [COUNT_BITS-1:0] LAST = COUNT_BITS'(BLANK_PERIODS - 1);
+
+    logic [1:0] reset_sync;
+    logic [1:0] lp_sync;
+    logic [COUNT_BITS-1:0] count;
+    logic running;
+    logic change;
+
+    // reset: asserted at once, released at a falling edge
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign running = reset_sync[1];
+
+    always_ff @(negedge clk or negedge running) begin
+        if (!running) lp_sync <= 2'b00;
+        else          lp_sync <= {lp_sync[0], lp};
+    end
+
+    assign change = lp_sync[1] != lp_bias;
+
+    // setting and blanking
+    // Every register resets to 0, so each flip-flop of the gate netlist holds its bit
+    // uninverted, which the transistor benches rely on when they set the state by .ic.
+    always_ff @(negedge clk or negedge running) begin
+        if (!running) begin
+            lp_bias <= 1'b0;
+            count   <= '0;
+            valid   <= 1'b0;
+        end else if (change) begin
+            lp_bias <= lp_sync[1];
+            count   <= '0;
+            valid   <= 1'b0;
+        end else begin
+            if (count != LAST) count <= count + 1'b1;
+            valid <= count == LAST;
+        end
+    end
+
+endmodule
