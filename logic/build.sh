@@ -8,7 +8,7 @@ results=$work/results/ihp-sg13g2/alp_ctrl/base
 reports=$work/reports/ihp-sg13g2/alp_ctrl/base
 out=$root/build/logic
 
-for tool in openroad yosys python3; do
+for tool in openroad yosys klayout python3; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then

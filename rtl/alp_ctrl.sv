@@ -1,9 +1,8 @@
-// Mode controller of alpfold. It carries the lp pin into the registered bias
-// setting lp_bias and flags with valid the held outputs that are settled samples
-// of the present setting. Every register moves at the falling clock edge, the
-// start of the hold phase, so lp_bias never changes during an amplification and
-// valid is stable when the next stage samples late in the hold phase. After reset
-// and after each change of setting, valid stays low for BLANK_PERIODS clock periods.
+// Mode controller of alpfold. It carries the lp pin into the bias setting lp_bias and raises valid
+// when the held output is a settled sample of the present setting. Every register moves at the
+// falling clock edge, where the hold phase starts, so lp_bias never changes during an amplification
+// and valid is steady when the next stage samples late in p1. After reset and after each change of
+// setting, valid stays low for BLANK_PERIODS clock periods.
 module alp_ctrl #(
     // Provisional until the low-power bias exists: the bias, vcmfb and the held
     // output must settle within this many periods at the slowest corner, with margin
