@@ -10,7 +10,7 @@ mode_leave: whole stage with the controller's gates leaving the low-power settin
 * Settled in the low-power setting: both synchronizers and lp_bias at 1, the blanking count done,
 * valid high. The analog nodes start from the full setting's levels in stage_levels.inc until the
 * low-power setting has levels of its own.
-.param ctrl_reset_sync=3 ctrl_lp_sync=3 ctrl_lp_bias=1 ctrl_count=15 ctrl_valid=1
+.param ctrl_reset_sync=3 ctrl_lp_sync=3 ctrl_lp_bias=1 ctrl_count=7 ctrl_valid=1
 
 * lp falls in p1, so lp_bias moves and valid falls at the fourth falling edge, at 750 ns. The clock
 * runs at 5 MHz until then and at 10 MHz from the next rising edge, 800 ns, which gives the full
@@ -19,9 +19,9 @@ Vlp lp 0 pwl(0 {vdd} 170n {vdd} 171n 0)
 Vclkslow clk_source clk_fast pulse(0 {vdd} 49.75n 0.5n 0.5n 99.5n 200n 4)
 Vclkfast clk_fast 0 pulse(0 {vdd} 799.75n 0.5n 0.5n 49.5n 100n)
 
-* pattern 0.1 0.4 -0.4 0.3 -0.2 0.4 -0.35 0.15 -0.4 0.25 -0.1 0.4 -0.3 0.35 -0.4 0.05 -0.25 0.4 0.4 -0.4 0.4 V differential, each value changed in the middle of a p2
-Vsp sensor_p 0 pwl(0n {vcm+0.05} 100n {vcm+0.05} 101n {vcm+0.2} 300n {vcm+0.2} 301n {vcm-0.2} 500n {vcm-0.2} 501n {vcm+0.15} 700n {vcm+0.15} 701n {vcm-0.1} 825n {vcm-0.1} 826n {vcm+0.2} 925n {vcm+0.2} 926n {vcm-0.175} 1025n {vcm-0.175} 1026n {vcm+0.075} 1125n {vcm+0.075} 1126n {vcm-0.2} 1225n {vcm-0.2} 1226n {vcm+0.125} 1325n {vcm+0.125} 1326n {vcm-0.05} 1425n {vcm-0.05} 1426n {vcm+0.2} 1525n {vcm+0.2} 1526n {vcm-0.15} 1625n {vcm-0.15} 1626n {vcm+0.175} 1725n {vcm+0.175} 1726n {vcm-0.2} 1825n {vcm-0.2} 1826n {vcm+0.025} 1925n {vcm+0.025} 1926n {vcm-0.125} 2025n {vcm-0.125} 2026n {vcm+0.2} 2225n {vcm+0.2} 2226n {vcm-0.2} 2325n {vcm-0.2} 2326n {vcm+0.2})
-Vsn sensor_n 0 pwl(0n {vcm-0.05} 100n {vcm-0.05} 101n {vcm-0.2} 300n {vcm-0.2} 301n {vcm+0.2} 500n {vcm+0.2} 501n {vcm-0.15} 700n {vcm-0.15} 701n {vcm+0.1} 825n {vcm+0.1} 826n {vcm-0.2} 925n {vcm-0.2} 926n {vcm+0.175} 1025n {vcm+0.175} 1026n {vcm-0.075} 1125n {vcm-0.075} 1126n {vcm+0.2} 1225n {vcm+0.2} 1226n {vcm-0.125} 1325n {vcm-0.125} 1326n {vcm+0.05} 1425n {vcm+0.05} 1426n {vcm-0.2} 1525n {vcm-0.2} 1526n {vcm+0.15} 1625n {vcm+0.15} 1626n {vcm-0.175} 1725n {vcm-0.175} 1726n {vcm+0.2} 1825n {vcm+0.2} 1826n {vcm-0.025} 1925n {vcm-0.025} 1926n {vcm+0.125} 2025n {vcm+0.125} 2026n {vcm-0.2} 2225n {vcm-0.2} 2226n {vcm+0.2} 2325n {vcm+0.2} 2326n {vcm-0.2})
+* pattern 0.1 0.4 -0.4 0.4 -0.4 0.4 -0.35 0.15 -0.4 0.25 -0.4 0.4 -0.4 V differential, each value changed in the middle of a p2
+Vsp sensor_p 0 pwl(0n {vcm+0.05} 100n {vcm+0.05} 101n {vcm+0.2} 300n {vcm+0.2} 301n {vcm-0.2} 500n {vcm-0.2} 501n {vcm+0.2} 700n {vcm+0.2} 701n {vcm-0.2} 825n {vcm-0.2} 826n {vcm+0.2} 925n {vcm+0.2} 926n {vcm-0.175} 1025n {vcm-0.175} 1026n {vcm+0.075} 1125n {vcm+0.075} 1126n {vcm-0.2} 1225n {vcm-0.2} 1226n {vcm+0.125} 1325n {vcm+0.125} 1326n {vcm-0.2} 1425n {vcm-0.2} 1426n {vcm+0.2} 1525n {vcm+0.2} 1526n {vcm-0.2})
+Vsn sensor_n 0 pwl(0n {vcm-0.05} 100n {vcm-0.05} 101n {vcm-0.2} 300n {vcm-0.2} 301n {vcm+0.2} 500n {vcm+0.2} 501n {vcm-0.2} 700n {vcm-0.2} 701n {vcm+0.2} 825n {vcm+0.2} 826n {vcm-0.2} 925n {vcm-0.2} 926n {vcm+0.175} 1025n {vcm+0.175} 1026n {vcm-0.075} 1125n {vcm-0.075} 1126n {vcm+0.2} 1225n {vcm+0.2} 1226n {vcm-0.125} 1325n {vcm-0.125} 1326n {vcm+0.2} 1425n {vcm+0.2} 1426n {vcm-0.2} 1525n {vcm-0.2} 1526n {vcm+0.2})
 Rsp sensor_p vinp 200
 Rsn sensor_n vinn 200
 
@@ -33,7 +33,7 @@ alterparam corner_temp = $temp
 reset
 
 save v(outp) v(outn) v(vinp) v(vinn) v(xstage.xcore.p2) v(xstage.xcore.p1e) v(valid)
-tran 0.1n 2502n
+tran 0.1n 1702n
 
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)

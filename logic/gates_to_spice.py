@@ -87,8 +87,8 @@ def read_pin_directions(path):
 # Gate netlist
 
 def strip_comments(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    return re.sub(r"//[^\n]*", " ", text)
+    # One pass, so that a banner line such as //***** does not open a block comment
+    return re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
 
 
 TOKEN = re.compile(r"\\(?P<escaped>\S+)\s|(?P<word>[A-Za-z_][A-Za-z0-9_$]*)|(?P<number>\d+)|(?P<mark>[()\[\];,.:#=])|(?P<other>\S)")
@@ -257,7 +257,9 @@ def instance_lines(module, cells, directions):
                 continue
             net = instance.connections.get(pin)
             if net is None:
-                if directions.get(instance.cell, {}).get(pin) != "output":
+                if instance.cell not in directions:
+                    raise NetlistError(f"{instance.name}: no Verilog model of {instance.cell} gives the direction of pin {pin}")
+                if directions[instance.cell].get(pin) != "output":
                     raise NetlistError(f"{instance.name}: input {pin} of {instance.cell} is not connected")
                 nodes.append(f"nc_{spice_name(instance.name)}_{pin}")
             else:

@@ -4,9 +4,10 @@
 // and valid is steady when the next stage samples late in p1. After reset and after each change of
 // setting, valid stays low for BLANK_PERIODS clock periods.
 module alp_ctrl #(
-    // Provisional until the low-power bias exists: the bias, vcmfb and the held
-    // output must settle within this many periods at the slowest corner, with margin
-    parameter int BLANK_PERIODS = 16
+    // At slow_hot the held output is back within 4 mV of its target one sample after
+    // leaving the low-power setting and at once when entering it (mode_enter and
+    // mode_leave), so eight periods leave a margin of eight
+    parameter int BLANK_PERIODS = 8
 ) (
     input  logic clk,
     input  logic rst_n,

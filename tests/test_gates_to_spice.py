@@ -76,6 +76,21 @@ def test_unconnected_output_gets_a_node_of_its_own():
     assert line.split()[1] == "nc_out_buf_Y"
 
 
+def test_banner_comments_hide_no_module():
+    directions = gates.read_pin_directions(VERILOG)
+    assert set(directions) == {"sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_fill_1"}
+    assert directions["sg13g2_inv_1"] == {"A": "input", "Y": "output"}
+
+
+def test_unconnected_pin_of_a_cell_without_verilog_fails(tmp_path):
+    verilog = tmp_path / "cells.v"
+    verilog.write_text(VERILOG.read_text().replace("module sg13g2_inv_1 (A, Y);", "module sg13g2_inv_9 (A, Y);"))
+    netlist = SMALL.read_text().replace(".Y(y),\n    .A(_0_));", ".A(_0_));")
+    module = gates.read_netlist(netlist)
+    with pytest.raises(gates.NetlistError, match="no Verilog model of sg13g2_inv_1"):
+        gates.subcircuit(module, gates.read_cells(CELLS), gates.read_pin_directions(verilog), "a b clk y".split(), "case.v")
+
+
 # Broken inputs
 
 @pytest.mark.parametrize("old, new, message", [
