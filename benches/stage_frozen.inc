@@ -8,7 +8,6 @@ Rsp sensor_p vinp 200
 Rsn sensor_n vinn 200
 
 xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
-xtie lp_bias vdd 0 sg13g2_tielo
 
 * phases at the rails, p2 for clock_level = vdd and p1 for 0
 Vp2 p2 0 dc {clock_level}

@@ -1,5 +1,6 @@
 stage_noise: stage held in p2 by phase levels from DC sources at the rails, floating x fed back from its output and vcmfb by an ideal common-mode servo, both through 1e12 H inductors; .noise of the differential output, 10 kHz to 10 GHz
 .include stage_frozen.inc
+xtie lp_bias vdd 0 sg13g2_tielo
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
 .param clock_level={vdd} probe_dm=0 probe_cm=0

@@ -132,7 +132,11 @@ def instance_fields(path, instance):
 
 
 def load_capacitance(deck):
-    return spice_number(instance_fields(deck, "clp")[3])
+    for line in flattened(deck):
+        fields = line.split()
+        if fields and fields[0].lower() == "clp":
+            return spice_number(fields[3])
+    raise BenchError(f"{deck.name}: no instance clp")
 
 
 def capacitor_sizes(netlist):

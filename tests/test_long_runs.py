@@ -79,6 +79,22 @@ def test_level_file_table_reads_back():
         assert read[name] == pytest.approx(values, abs=1e-9)
 
 
+def test_low_power_levels_end_later_and_skip_tt_at_125_c():
+    setting = levels.SETTINGS["lp"]
+    log = LEVEL_LOG.replace("level_time_ns = 2045", "level_time_ns = 4090")
+    assert levels.parse_levels(log, setting.end_ns)["vcmfb"] == pytest.approx(0.45984)
+    with pytest.raises(levels.LevelError):
+        levels.parse_levels(LEVEL_LOG, setting.end_ns)
+    with pytest.raises(levels.LevelError):
+        levels.parse_levels(log)
+
+    table = levels.runs(CORNERS, setting)
+    assert [run.name for run in table] == ["tt", "slow_hot", "slow_cold"]
+    text = levels.level_file(table, example_levels(table), setting)
+    assert "20-period lp_stage_levels run" in text and "read 90 ns into the last period" in text
+    assert list(levels.previous_levels(text)) == ["tt", "slow_hot", "slow_cold"]
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_level_file_picks_levels_by_supply_and_temperature(tmp_path):
     table = levels.runs(CORNERS)

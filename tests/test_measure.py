@@ -347,6 +347,88 @@ def test_idd_fails_on_negative_current_or_single_period():
         measure.idd_ma(time, supply_current(time), clock["p2"], VDD)
 
 
+# Low-power setting: 5 MHz clock, the step a period after the start, the record ending in p1
+
+LP_PERIOD = 200 * NS
+
+
+def lp_record(values, drifts, taus, periods=3.45):
+    """A 5 MHz stage record: p2 in the second half of each period, vod settling from 0 V towards values[n]
+    with taus[n] and moving by drifts[n] after p2, and vid holding values[n] over the p1e fall of period n."""
+    count = int(periods) + 1
+    edges = {
+        "p1e": [(n * LP_PERIOD + 1 * NS, n * LP_PERIOD + 97 * NS) for n in range(count)],
+        "p2": [(n * LP_PERIOD + 100 * NS, n * LP_PERIOD + 198 * NS) for n in range(count)],
+        "p2e": [(n * LP_PERIOD + 100 * NS, n * LP_PERIOD + 197.5 * NS) for n in range(count)],
+    }
+    knots = [point + offset for pairs in edges.values() for pair in pairs for point in pair for offset in (0, RAMP)]
+    knots += [n * LP_PERIOD + offset * NS for n in range(count) for offset in (100.25, 120.25, 150, 151)]
+    time = grid(periods * LP_PERIOD, knots)
+    clock = {name: pulses(time, pairs) for name, pairs in edges.items()}
+
+    vod = np.zeros_like(time)
+    value = 0.0
+    for n, (target, drift, tau) in enumerate(zip(values, drifts, taus)):
+        start = n * LP_PERIOD + 100.25 * NS
+        stop = n * LP_PERIOD + 198.25 * NS
+        settling = (time >= start) & (time < stop)
+        vod[settling] = target + (value - target) * np.exp(-(time[settling] - start) / tau)
+        end = target + (value - target) * np.exp(-(stop - start) / tau)
+        holding = time >= stop
+        vod[holding] = end + drift * np.clip((time[holding] - stop) / DRIFT, 0, 1)
+        value = end + drift
+
+    vid = np.full_like(time, values[0])
+    for n in range(1, len(values)):
+        change = (n - 1) * LP_PERIOD + 150 * NS
+        vid += (values[n] - values[n - 1]) * np.clip((time - change) / NS, 0, 1)
+
+    # 0.3 mA, and 1 mA more for the first 20 ns of each p2, so 0.4 mA over a 5 MHz period
+    idd = 0.3e-3 + 1e-3 * np.array([any(n * LP_PERIOD + 100.25 * NS <= point < n * LP_PERIOD + 120.25 * NS
+                                        for n in range(count)) for point in time])
+    return time, vod, vid, idd, clock
+
+
+@pytest.mark.parametrize("rising_tau, falling_tau", [(9 * NS, 6 * NS), (6 * NS, 9 * NS)])
+def test_lp_step_settle_and_slew_take_slower_edge(rising_tau, falling_tau):
+    values = [-0.4, 0.4, -0.4, -0.4]
+    time, vod, vid, _, clock = lp_record(values, [0, 0, 0, 0], [4 * NS, rising_tau, falling_tau, 4 * NS])
+    settle = measure.settle_ns(time, vod, clock["p2"], clock["p2e"], VDD)
+    slew = measure.slew_vus(time, vod, clock["p2"], clock["p2e"], VDD)
+
+    # The first edge, from 0 V, is a half step and no edge of its own
+    starts = np.interp([n * LP_PERIOD + 100.25 * NS for n in (1, 2)], time, vod)
+    slow = max(rising_tau, falling_tau)
+    start = starts[0] if rising_tau > falling_tau else starts[1]
+    target = 0.4 if rising_tau > falling_tau else -0.4
+    tail = np.exp(-97.3 * NS / slow)
+    final = target + (start - target) * tail
+    t20, t80 = (-slow * np.log(1 - fraction * (1 - tail)) for fraction in (0.2, 0.8))
+    assert settle == pytest.approx(-slow * np.log(tail + 1e-3 * abs(final) / abs(start - target)) / NS, rel=1e-3)
+    assert slew == pytest.approx(0.6 * abs(target - start) * (1 - tail) / (t80 - t20) * 1e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("drifts, worst", [([0, 1e-3, -2.5e-3, 0], 2.5), ([0, -2.5e-3, 1e-3, 0], 2.5),
+                                           ([3e-3, 0.5e-3, -1e-3, 0], 1.0)])
+def test_lp_step_held_error_of_counted_samples(drifts, worst):
+    values = [-0.4, 0.4, -0.4, -0.4]
+    time, vod, vid, _, clock = lp_record(values, drifts, [4 * NS] * 4)
+    error, count = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert count == 2
+    assert error == pytest.approx(worst, abs=1e-3)
+
+
+def test_lp_step_supply_current_over_a_5_mhz_period():
+    time, _, _, idd, clock = lp_record([-0.4, 0.4, -0.4, -0.4], [0] * 4, [4 * NS] * 4)
+    assert measure.idd_ma(time, idd, clock["p2"], VDD) == pytest.approx(0.4, rel=2e-3)
+
+
+def test_lp_step_record_without_the_falling_edge_fails():
+    time, vod, _, _, clock = lp_record([-0.4, 0.4, -0.4], [0] * 3, [4 * NS] * 3, periods=2.45)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_ns(time, vod, clock["p2"], clock["p2e"], VDD)
+
+
 def common_mode_points(depths):
     points = [(0.0, 0.6)]
     for n, depth in enumerate(depths):
