@@ -1,5 +1,5 @@
 mode_leave: whole stage with the controller's gates leaving the low-power setting, lp falls first and the clock returns to 10 MHz once valid has fallen
-.include stage_levels.inc
+.include lp_stage_levels.inc
 .include mode_drive.inc
 .include ../spice/alp_cmfb.spice
 .include ../spice/alp_sc.spice
@@ -7,9 +7,7 @@ mode_leave: whole stage with the controller's gates leaving the low-power settin
 .include ../spice/alp_stage.spice
 .param vcm={vdd/2}
 
-* Settled in the low-power setting: both synchronizers and lp_bias at 1, the blanking count done,
-* valid high. The analog nodes start from the full setting's levels in stage_levels.inc until the
-* low-power setting has levels of its own.
+* settled in the low-power setting: both synchronizers and lp_bias at 1, the blanking count done, valid high
 .param ctrl_reset_sync=3 ctrl_lp_sync=3 ctrl_lp_bias=1 ctrl_count=7 ctrl_valid=1
 
 * lp falls in p1, so lp_bias moves and valid falls at the fourth falling edge, at 750 ns. The clock
