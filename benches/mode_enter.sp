@@ -12,7 +12,8 @@ mode_enter: whole stage with the controller's gates entering the low-power setti
 
 * lp rises in p1, so lp_bias moves and valid falls at the fourth falling edge, at 400 ns. The clock
 * stays at 10 MHz for 11 periods, the shortest blanking in time, and runs at 5 MHz from 1100 ns, so
-* that the last blanked sample and the two flagged valid after it are amplified at 5 MHz.
+* that valid rises at the end of a 5 MHz p2 and both samples flagged valid after the change are
+* amplified at 5 MHz.
 Vlp lp 0 pwl(0 0 120n 0 121n {vdd})
 Vclkfast clk_source clk_slow pulse(0 {vdd} 49.75n 0.5n 0.5n 49.5n 100n 11)
 Vclkslow clk_slow 0 pulse(0 {vdd} 1199.75n 0.5n 0.5n 99.5n 200n)

@@ -7,7 +7,7 @@ phase starts, so `lp_bias` never changes during an amplification and `valid` is
 steady when the next stage samples late in p1. `lp` passes two flip-flops
 before it is used. `rst_n` clears every register at once and is released
 through two flip-flops of its own. After reset and after each change of
-setting, `valid` stays low for `BLANK_PERIODS` clock periods (16).
+setting, `valid` stays low for `BLANK_PERIODS` clock periods (8).
 
 The stage with its controller is `alp_stage` (`spice/alp_stage.spice`). It is
 `alp_core` with the controller's gates, which `make logic` takes from the
@@ -51,8 +51,11 @@ must cover it with margin at the slowest corner.
 
 | bench | start | stimulus | length |
 |---|---|---|---|
-| mode_enter | full setting, valid high | `lp` rises at 120 ns, the clock stays at 10 MHz through the blanking and runs at 5 MHz from 1900 ns | 2402 ns |
-| mode_leave | low-power setting, valid high | `lp` falls at 170 ns at 5 MHz, the clock returns to 10 MHz at 800 ns, after `valid` falls at 750 ns | 2502 ns |
+| mode_enter | full setting, valid high | `lp` rises at 120 ns, the clock stays at 10 MHz through the blanking and runs at 5 MHz from 1100 ns | 1602 ns |
+| mode_leave | low-power setting, valid high | `lp` falls at 170 ns at 5 MHz, the clock returns to 10 MHz at 800 ns, after `valid` falls at 750 ns | 1702 ns |
+
+The starting levels are those of `stage_levels.inc` for mode_enter and of
+`lp_stage_levels.inc` for mode_leave, each written by `make levels`.
 
 Both keep the clock at 10 MHz through as much of the blanking as the order
 allows, which is the shortest blanking in time and so the hardest case for the
@@ -69,26 +72,38 @@ parameter of the deck. Every register of the controller resets to 0, so
 each flip-flop holds its bit uninverted. The converter refuses a register that
 resets to 1 and a flip-flop cell whose latch nets it does not know.
 
+## Blanking count
+
+The count was first set to a provisional 16 and the two benches were run at
+slow_hot with the low-power bias. Entering the low-power setting, every sample
+after the change was already within 4 mV (`samples_to_settle` = 0). Leaving it,
+the first sample amplified at 10 MHz after `lp_bias` fell was 4.18 mV off,
+because the bias had not fully returned to the full setting within that one
+amplification phase, and the next was 1.60 mV off (`samples_to_settle` = 1).
+That mode_leave run still started from the full setting's levels, since the
+low-power levels were not yet generated. `BLANK_PERIODS` is 8, a margin of
+eight periods over the slowest change seen. The common-mode loop and the
+references (vcmi moves by about 110 mV between the settings at slow_hot) were
+not measured separately. The held error of every blanked sample after the first
+is at its steady value, which is where they would show.
+
 ## Results
 
-The low-power bias is not part of this version: `lp_bias` reaches `alp_bias`
-but does not change it yet, and `mode_leave` starts from the full setting's
-levels in `stage_levels.inc`. These runs therefore show the mechanics (the
-synchronizer, the blanking, the order of the pin and the clock, the flip-flops
-set by `.ic`) but not the settling of the halved bias, and `BLANK_PERIODS` is
-still the provisional 16.
-
-`signoff sim signoff/alpfold.toml mode_enter --corner tt` and the same for
+`signoff sim signoff/alpfold.toml mode_enter --corner C` and the same for
 `mode_leave` (OTA extracted, the other blocks and the controller's gates
-schematic):
+schematic, `BLANK_PERIODS` = 8 unless stated):
 
 | bench | corner | worst_error_mv | valid_before | valid_after | blanked_samples | samples_to_settle | CPU time |
 |---|---|---|---|---|---|---|---|
-| mode_enter | tt | 0.891 | 2 | 2 | 16 | 0 | 1022 s |
-| mode_leave | tt | 0.871 | 2 | 2 | 16 | 0 | 1038 s |
+| mode_enter | tt | 1.244 | 2 | 2 | 8 | 0 | 621 s |
+| mode_leave | tt | 1.280 | 2 | 2 | 8 | 0 | 672 s |
+| mode_enter, count 16 | slow_hot | 1.523 | 2 | 2 | 16 | 0 | 888 s |
+| mode_leave, count 16, full-setting levels | slow_hot | 1.331 | 2 | 2 | 16 | 1 | 937 s |
 
-`make logic` took 68 CPU-seconds (50 s user, 18 s system) and 60 s of wall
-time on two cores. The routed controller has 43 cells and no route violation.
+The worst blanked sample of mode_leave at tt is the first one after the
+change, at 3.43 mV.
 
-The four other corners are run by `make mode-corners`. They have not been run
-on this version.
+`make logic` took 54 CPU-seconds (40 s user, 14 s system) and 47 s of wall
+time on two cores. The routed controller has 38 cells and no route violation.
+
+`make mode-corners` runs both benches at the four other corners.
