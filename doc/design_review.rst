@@ -351,3 +351,43 @@ Findings while building the model
        change that widens the gap shows.
      - model (settle_error_pct, slew_vus_transistor, slew_vus_icarus,
        slew_vus_verilator) at tt
+
+Findings of the review of the mode controller
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2
+     - One mode-change run from reset through both changes needs about 29
+       periods at 10 MHz and 15 at 5 MHz, 19 to 25 CPU-minutes, and the
+       controller's gates in every stage bench would add half again.
+     - breaks the CI time
+     - The gates are simulated only in the two mode-change runs, each from
+       the stored levels of the setting it leaves with the flip-flops set by
+       ``.ic``. Every other bench holds ``lp_bias`` with a tie cell. A
+       blanking count of 8 (``doc/notes/mode-controller.md``) keeps each run
+       to 1.6 or 1.7 us.
+     - mode_enter 621 CPU-s and mode_leave 672 CPU-s at tt
+   * - L3
+     - If ``lp`` falls and the clock returns to 10 MHz at the same edge, the
+       samples before ``lp_bias`` changes are amplified at half current in a
+       44 ns phase, 2 to 7 mV off at slow_hot, and still flagged valid.
+     - breaks the held error at the slow corners
+     - Leaving the low-power setting, ``lp`` falls first and the clock
+       returns to 10 MHz only after ``valid`` has fallen.
+     - mode_leave follows that order, row mode_leave (4 mV): 1.28 mV at tt
+   * - L4
+     - ``rst_n`` asserted late in p1 would clear ``valid`` inside the next
+       stage's sample, and asserted in p2 it switches the bias during the
+       amplification.
+     - cosmetic, at the interface
+     - ``valid`` falls at once with ``rst_n``, and the next stage qualifies
+       ``valid`` with ``rst_n``.
+     - the logic bench's reset test, not built yet (``signoff/pending``)
