@@ -17,6 +17,7 @@ CLAMP_WINDOW = 20e-9
 CLAMP_MIN_DROP = 10e-3
 OVER_RANGE = 0.45
 MIN_SEQUENCE_SAMPLES = 10
+SHOCK_PACKET = 0.8
 ZERO_INPUT = 1e-3
 KNOWN_INPUT = 50e-3
 P2E_LEAD = 0.2e-9  # reading before an early phase falls
@@ -333,8 +334,7 @@ def last_periods(columns, start):
 
 # stage_sequence figures
 
-def sequence_error(time, vod, vid, p2, p1e, vdd):
-    samples = counted_samples(stage_samples(time, vid, p2, p1e, vdd))
+def split_over_range(samples):
     over_range = [abs(sample.sampled_vid) > OVER_RANGE for sample in samples]
     if not any(over_range):
         raise MeasureError("no over-range sample in the record")
@@ -344,10 +344,39 @@ def sequence_error(time, vod, vid, p2, p1e, vdd):
         raise MeasureError("the last counted sample is over-range, so the recovery is not seen")
 
     kept = [sample for sample, over in zip(samples, over_range) if not over]
+    return kept, over_range
+
+
+def sequence_error(time, vod, vid, p2, p1e, vdd):
+    samples = counted_samples(stage_samples(time, vid, p2, p1e, vdd))
+    kept, over_range = split_over_range(samples)
     if len(kept) < MIN_SEQUENCE_SAMPLES:
         raise MeasureError(f"{len(kept)} samples counted, need {MIN_SEQUENCE_SAMPLES}")
     worst = max(held_error(time, vod, sample) for sample in kept)
     return worst * 1e3, len(kept), sum(over_range)
+
+
+# stage_shock figures
+
+def shock_figures(time, vod, vid, p2, p1e, vdd):
+    samples = counted_samples(stage_samples(time, vid, p2, p1e, vdd))
+    kept, over_range = split_over_range(samples)
+
+    # A packet short of the rails would hide the saturated hold that the bench is there for
+    packet = max(range(len(samples)), key=lambda k: abs(samples[k].sampled_vid))
+    size = abs(samples[packet].sampled_vid)
+    if size < SHOCK_PACKET:
+        raise MeasureError(f"largest sample is {size:.4g} V, the packet must reach {SHOCK_PACKET} V")
+    if over_range[packet + 1]:
+        raise MeasureError("the sample after the packet is over-range as well")
+
+    errors = [held_error(time, vod, sample) for sample in kept]
+    return {
+        "worst_error_mv": max(errors) * 1e3,
+        "after_packet_mv": held_error(time, vod, samples[packet + 1]) * 1e3,
+        "packet_v": size,
+        "samples_counted": len(kept),
+    }
 
 
 # stage_offset figures
@@ -588,6 +617,11 @@ def bench_stage_sequence(folder, vdd):
     return {"worst_error_mv": worst, "samples_counted": counted, "over_range_samples": over_range}
 
 
+def bench_stage_shock(folder, vdd):
+    data = read_wrdata(folder / "stage_shock.dat", "time", "vod", "vid", "p2", "p1e")
+    return shock_figures(data["time"], data["vod"], data["vid"], data["p2"], data["p1e"], vdd)
+
+
 def bench_stage_offset(folder, vdd):
     data = read_wrdata(folder / "stage_offset.dat", "time", "vod", "vid", "p2", "p2e", "p1e")
     offset, offset_p2, offset_held, gain = offset_figures(
@@ -634,6 +668,7 @@ def bench_stage_loop(folder, vdd):
 BENCHES = {
     "stage_step": bench_stage_step,
     "stage_sequence": bench_stage_sequence,
+    "stage_shock": bench_stage_shock,
     "stage_offset": bench_stage_offset,
     "stage_startup": bench_stage_startup,
     "clkgen": bench_clkgen,

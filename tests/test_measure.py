@@ -502,8 +502,8 @@ SEQUENCE_ERRORS = [20e-3, 0.5e-3, -1e-3, 1.2e-3, -0.8e-3, 1.5e-3, 0.0, -2.5e-3, 
                    0.9e-3, 30e-3]
 
 
-def sequence_record(inputs, errors):
-    time, clock = stage_record(len(inputs))
+def sequence_record(inputs, errors, tail=1.75 * NS):
+    time, clock = stage_record(len(inputs), tail)
     clipped = [np.sign(value) * 0.42 if abs(value) > 0.45 else value for value in inputs]
     held_values = [value + error for value, error in zip(clipped, errors)]
     return time, clock, input_steps(time, inputs), held_output(time, held_values, held_values)
@@ -535,6 +535,41 @@ def test_sequence_error_failures(changes, periods):
     time, clock, vid, vod = sequence_record(inputs, SEQUENCE_ERRORS[:periods])
     with pytest.raises(measure.MeasureError):
         measure.sequence_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+
+
+# Shock: a normal sample, a rail-to-rail packet, -FS and +FS
+
+SHOCK_INPUTS = [0.1, 1.0, -0.4, 0.4]
+
+# The bench ends late in the last hold, where the last sample is read
+SHOCK_TAIL = 47 * NS
+
+
+@pytest.mark.parametrize("inputs, errors, worst, after", [
+    (SHOCK_INPUTS, [20e-3, 0.0, 3e-3, -1e-3], 3.0, 3.0),
+    (SHOCK_INPUTS, [20e-3, 0.0, -1e-3, 2.5e-3], 2.5, 1.0),
+    ([0.1, -1.1, 0.4, -0.4], [20e-3, 0.0, -2.2e-3, 0.7e-3], 2.2, 2.2),
+], ids=["after_packet_worst", "later_worst", "negative_packet"])
+def test_shock_figures(inputs, errors, worst, after):
+    time, clock, vid, vod = sequence_record(inputs, errors, SHOCK_TAIL)
+    figures = measure.shock_figures(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert figures["worst_error_mv"] == pytest.approx(worst, rel=1e-6)
+    assert figures["after_packet_mv"] == pytest.approx(after, rel=1e-6)
+    assert figures["packet_v"] == pytest.approx(abs(inputs[1]), rel=1e-9)
+    assert figures["samples_counted"] == 2
+
+
+@pytest.mark.parametrize("inputs", [
+    [0.1, 0.3, -0.4, 0.4],
+    [0.1, 0.6, -0.4, 0.4],
+    [0.1, 0.2, -0.4, 1.0],
+    [0.1, 1.0, 0.9, 0.4],
+    [1.0, -0.4, 0.4, 0.1],
+], ids=["no_over_range", "packet_too_small", "packet_last", "two_packets", "packet_in_warm_up"])
+def test_shock_figures_failures(inputs):
+    time, clock, vid, vod = sequence_record(inputs, [1e-3] * len(inputs), SHOCK_TAIL)
+    with pytest.raises(measure.MeasureError):
+        measure.shock_figures(time, vod, vid, clock["p2"], clock["p1e"], VDD)
 
 
 # Offset
@@ -1046,6 +1081,28 @@ def test_cli_stage_sequence(tmp_path):
     result, figures = run_cli("stage_sequence", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx({"worst_error_mv": 2.5, "samples_counted": 11, "over_range_samples": 1}, rel=1e-5)
+
+
+def test_cli_stage_shock(tmp_path):
+    time, clock, vid, vod = sequence_record(SHOCK_INPUTS, [20e-3, 0.0, 3e-3, -1e-3], SHOCK_TAIL)
+    write_wrdata(tmp_path / "stage_shock.dat", {"time": time, "vod": vod, "vid": vid, **clock})
+    result, figures = run_cli("stage_shock", tmp_path, vdd="1.08")
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"worst_error_mv": 3.0, "after_packet_mv": 3.0, "packet_v": 1.0,
+                                     "samples_counted": 2}, rel=1e-5)
+
+
+@pytest.mark.parametrize("case", ["garbled_shock.dat", "missing_vid"])
+def test_cli_stage_shock_bad_input(tmp_path, case):
+    target = tmp_path / "stage_shock.dat"
+    if case == "missing_vid":
+        time, clock, _, vod = sequence_record(SHOCK_INPUTS, [1e-3] * 4, SHOCK_TAIL)
+        write_wrdata(target, {"time": time, "vod": vod, **clock})
+    else:
+        shutil.copy(CASES / case, target)
+    result = run_cli("stage_shock", tmp_path)[0]
+    assert_fails(result)
+    assert "stage_shock.dat" in result.stderr
 
 
 def test_cli_stage_offset(tmp_path):
