@@ -118,7 +118,8 @@ and holds every row. The clock generator's figures are from its schematic.
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| function_typical | 4 mV max | 1.02 mV at tt; 1.74 mV at slow_hot and 1.59 mV at fast_cold, run outside CI | stage_sequence |
+| function_typical | 4 mV max | 7.12 mV at tt with the rail-to-rail packet, not met, in `signoff/pending` (`doc/notes/shock-recovery.md`) | stage_sequence |
+| shock_function, own row | 4 mV max | 5.49 mV at slow_hot and 8.29 mV at fast_cold, not met, in `signoff/pending` | stage_shock |
 | offset, 30 samples | 1.5 mV sigma max | 0.90 mV at tt, 27 C; 0.94 mV at tt, 125 C; 1.04 mV at fast_hot, 125 C, run outside CI | stage_offset |
 | noise (stretch) | 150 uV max | 123.6 uV at tt, a .noise estimate of p2 alone | stage_noise |
 | model_settling | 10 % max | 6.39 % at tt, model against the transistors of the same run | model |

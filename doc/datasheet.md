@@ -71,9 +71,11 @@ command of its run, on this version unless a run is named otherwise.
 | gain | C1/C2 = 1 (C1 = C2 = 2 pF, C3 = 0.375 pF, CL = 1 pF) |
 | process corners run | tt; ss at 1.08 V, 125 and -40 C; ff at 1.32 V, -40 and 125 C |
 
-A sample that goes past full scale (the stage_sequence bench uses 1.5 times
-full scale) is clipped, and the sample after it is correct because p0 clears x
-once a period before p2.
+A sample that goes past full scale is clipped. After a packet of 1.5 times full
+scale the next sample is correct, because p0 clears x once a period before p2.
+After a packet that drives the inputs to the rails it is not yet: the OTA
+leaves the clipped hold with its fold nodes apart, and the next sample is off
+by 5.5 to 8.3 mV against 4 mV (see below and `notes/shock-recovery.md`).
 
 ## Operation
 
@@ -120,9 +122,17 @@ and the held output late in p1), each divided by 1 + G:
 | tt, 125 C | 0.94 mV | 1.5 mV | the same with `--at temp=125` |
 | fast_hot, 125 C (outside CI) | 1.04 mV | none | `--corner fast_hot --samples 30 --at temp=125` |
 
-The 12-sample pattern with one over-range packet (stage_sequence) holds every
+With a 1.5 FS packet, the 12-sample pattern of stage_sequence held every
 counted sample within 1.02 mV at tt, 1.74 mV at slow_hot and 1.59 mV at
-fast_cold against 4 mV (extracted; the last two outside CI).
+fast_cold against 4 mV (extracted). Its packet now drives each input to 40 mV
+from its rail, and the sample after the packet is not met yet (extracted):
+
+| bench | tt | slow_hot | fast_cold | limit |
+|---|---|---|---|---|
+| stage_sequence, worst counted sample | 7.12 mV | | | 4 mV |
+| stage_shock, worse of the two samples after the packet | | 5.49 mV | 8.29 mV | 4 mV |
+
+Both come from `signoff sim signoff/alpfold.toml BENCH --corner C`.
 
 ![offset spread](offset_spread.png)
 
