@@ -49,6 +49,14 @@ apart.
 ## Fix
 
 A switch between the fold nodes, closed in p0, balances them before x is
-released. It is a change to the drawn OTA and to the switch scheme, so it is
+released. The fold nodes sit near vdd, so a PMOS alone on p0b does it. In a
+scratch copy of the stage with a 14 / 0.2 um PMOS on the extracted OTA's fold
+nodes, the sample after the packet came to 1.2 to 2.5 mV at tt, slow_hot and
+fast_cold, each at 1.08 and 1.32 V, and `stage_sequence` at tt to 1.81 mV.
+Settling, slew, the held error of the full-scale steps, supply current and
+the phase margins at tt moved by at most 0.15 ns, 0.6 V/us, 0.07 mV,
+0.3 uA and 0.13 deg.
+
+The switch is a change to the drawn OTA and to the switch scheme, so it is
 reviewed before it is built, and `function_typical` and `shock_function`
 stand in `signoff/pending` until then.
