@@ -52,7 +52,7 @@ transistors, and carries the long THD record.
 |---|---|---|
 | alp_stage | `spice/alp_stage.spice` | the stage, ports `vdd vss iref clk vinp vinn outp outn` |
 | alp_ota | `spice/alp_ota.spice` | NMOS pair, folded cascode, enhancer Ma1 to Ma10 with output cascodes M11 to M14 |
-| alp_bias | `spice/alp_bias.spice` | wide-swing cascode bias, vcmi from a pair and tail replica, vcmo, vbcm from a half-OTA replica |
+| alp_bias | `spice/alp_bias.spice` | wide-swing cascode bias, vcmi from a pair and tail replica, vcmo, vbcm from a half-OTA replica, half currents while lp_bias is high |
 | alp_cmfb | `spice/alp_cmfb.spice` | switched-capacitor common-mode feedback |
 | alp_sc | `spice/alp_sc.spice` | switches S1 to S9 and the capacitors C1, C2, C3, CL |
 | alp_clkgen | `spice/alp_clkgen.spice` | non-overlapping p1, p1e, p2, p2e and one p0 pulse a period |
@@ -102,14 +102,14 @@ and holds every row. The clock generator's figures are from its schematic.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| settling (ns) | 40 max | 25.13 | 29.34 | 25.97 | 21.88 | 23.99 | stage_step |
-| slew_rate (V/us) | 150 min | 214.7 | 179.1 | 182.3 | 232.6 | 201.2 | stage_step |
-| function (mV) | 4 max | 0.86 | 1.28 | 1.31 | 1.49 | 1.85 | stage_step |
-| supply_current (mA) | 1.3 max, tt only | 0.757 | 0.750 | 0.741 | 0.771 | 0.794 | stage_step |
+| settling (ns) | 40 max | 25.15 | 29.37 | 26.02 | 21.89 | 24.02 | stage_step |
+| slew_rate (V/us) | 150 min | 214.7 | 179.2 | 182.2 | 232.7 | 201.3 | stage_step |
+| function (mV) | 4 max | 0.86 | 1.28 | 1.32 | 1.50 | 1.85 | stage_step |
+| supply_current (mA) | 1.3 max, tt only | 0.760 | 0.753 | 0.744 | 0.774 | 0.797 | stage_step |
 | dc_gain (dB) | 60 min | 68.1 | 63.5 | 67.7 | 71.4 | 65.0 | ota_open |
 | phase_margin (deg) | 60 min | 68.1 | 68.1 | 64.3 | 65.2 | 64.3 | stage_loop |
 | hold_phase_margin (deg) | 60 min | 69.3 | 67.3 | 62.7 | 69.2 | 64.8 | stage_loop |
-| cmfb_phase_margin (deg) | 60 min | 105.0 | 105.9 | 104.9 | 104.7 | 105.5 | stage_loop |
+| cmfb_phase_margin (deg) | 60 min | 104.6 | 105.3 | 104.6 | 104.3 | 104.9 | stage_loop |
 | startup (us) | 3 max | 0.90 | 1.20 | 1.70 | 1.20 | 2.00 | stage_startup |
 | clock_gap (ns) | 0.3 min | 0.636 | 1.105 | 0.928 | 0.369 | 0.484 | clkgen |
 | clamp_rest (mV), own row | 80 min | 161 | 136 | 273 | 175 | 93 | ota_open |
@@ -145,6 +145,41 @@ planted faults, and the rest for the tests, the layout and the OTA's
 configuration. Both configurations ended in SIGNOFF PASS. The 60 runs of
 stage_offset take about 60 % of the simulation time.
 
+## Low-power setting
+
+With `lp_bias` high, alp_bias turns off half of each mirror that it takes from
+its master, so every current of the OTA and the bias halves, and the stage is
+run from a 5 MHz clock. In this setting alp_bias also turns off three quarters
+of the vbn branch, which puts nearly all of the sink current under vcmfb and
+keeps the common-mode loop at fast_hot (`doc/notes/lp-common-mode-loop.md`).
+The switches, capacitors, CMFB and clock generator are the same in both
+settings, and reset selects the full setting. The benches hold `lp_bias` high
+with the kit's `sg13g2_tiehi` cell and start from the setting's own levels,
+`benches/lp_stage_levels.inc`.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
+|---|---|---|---|---|---|---|---|
+| lp_settling (ns) | 80 max | 49.98 | 57.67 | 56.31 | 42.65 | 49.35 | lp_stage_step |
+| lp_slew_rate (V/us) | 75 min | 115.4 | 97.5 | 91.8 | 124.9 | 111.2 | lp_stage_step |
+| lp_function (mV) | 4 max | 1.29 | 1.52 | 0.42 | 1.67 | 1.84 | lp_stage_step |
+| lp_supply_current (mA) | 0.42 max, tt only | 0.395 | | | | | lp_stage_step |
+| lp_dc_gain (dB) | 60 min | 70.2 | 64.9 | 70.5 | 73.7 | 65.4 | lp_ota_open |
+| lp_clamp_rest (mV) | 80 min | 192 | 161 | 308 | 210 | 117 | lp_ota_open |
+| lp_phase_margin (deg) | 60 min | 67.5 | 67.1 | 65.9 | 64.7 | 62.8 | lp_stage_loop |
+| lp_hold_phase_margin (deg) | 60 min | 71.5 | 68.4 | 66.4 | 71.3 | 64.1 | lp_stage_loop |
+| lp_cmfb_phase_margin (deg) | 60 min | 102.9 | 103.9 | 102.5 | 102.5 | 101.7 | lp_stage_loop |
+
+Each figure is from `signoff sim signoff/alpfold.toml BENCH --corner C` with
+the OTA extracted, as in the table above. `lp_stage_step` reads one rising and
+one falling full-scale step in 3.45 periods of 5 MHz, a period less than
+`stage_step`, and steps at most 0.2 ns, so it took 98 CPU-s at tt against
+102 for `stage_step`. `lp_stage_loop` took 18 and `lp_ota_open` 8 CPU-s at
+tt, extraction included. The split of MN1 and MN2 moved the full setting's
+figures slightly (`doc/notes/lp-bias-switch.md`), and the table above has the
+new figures. Against the version before the split, the supply current is
+3 uA higher, settling 0.02 to 0.05 ns longer and the common-mode margin 0.3 to
+0.6 deg lower at every corner.
+
 ## Commands
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in
@@ -164,9 +199,9 @@ make test     # measurement and rule-script tests, the layout and its own rule c
 `make test` runs `signoff run` whole on `signoff/alpfold.toml` (the stage)
 and `signoff/alpfold_ota.toml` (the drawn OTA), then prints `signoff/pending`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. `signoff/pending` still lists the lower-power speed setting, which is
-later work, and two rows where the kit's DRC deck misses part of a rule, for
-which `layout/check_rules.py` stands in.
+off. `signoff/pending` still lists the mode controller with the mode change
+of the low-power setting, which is later work, and two rows where the kit's
+DRC deck misses part of a rule, for which `layout/check_rules.py` stands in.
 
 The layout has targets of its own, which `make test` calls as well:
 
@@ -180,7 +215,7 @@ Runs too long for CI are make targets, each recorded in `doc/` with the
 command that made it:
 
 ```
-make levels       # starting levels of the transient benches, benches/stage_levels.inc
+make levels       # starting levels of the transient benches, benches/stage_levels.inc and lp_stage_levels.inc
 make steady       # stage_step for 20 periods at every corner against the bench (doc/steady-state.md)
 make crossings    # block benches at the crossings of the ranges (doc/crossings.md)
 make tone-check   # a short coherent tone on the transistors against the model (doc/model-harmonics.md)

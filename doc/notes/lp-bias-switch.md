@@ -27,11 +27,13 @@ against the figures before the split.
 
 The narrow fingers lower D by 5 to 13 mV through their width error, and the
 long ones raise it, which costs 7 mV of clamp rest margin. The built version
-keeps D, the gain and both differential margins exactly. It costs 2.5 uA of
+keeps D, the gain and both differential margins exactly. It costs 3 uA of
 supply current and 0.3 to 0.6 deg of common-mode margin at every corner,
-because the vbpc node then has half the impedance. A larger vbpc decoupling
-capacitor recovers only part of it (104.85 deg with 5 pF). The margin is still
-44 deg above its limit.
+because the vbpc node then has half the impedance, and settling in the full
+setting is 0.02 to 0.05 ns longer (25.15 against 25.13 ns at tt, 29.37 against
+29.34 at slow_hot). A larger vbpc decoupling capacitor recovers only part of
+it (104.85 deg with about 5 pF). The margin is still 44 deg above its limit.
 
-The first row is the README's table before the change. Figures from `signoff sim signoff/alpfold.toml ota_open stage_loop --corner C`
-and `stage_step --corner tt`, extracted OTA.
+The first row is the README's table before the change. Figures from
+`signoff sim signoff/alpfold.toml ota_open stage_loop --corner C` and
+`stage_step --corner C`, extracted OTA.
