@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 3
 LEVELS_FLAGS ?=
 
-.PHONY: stage test setup measure-tests layout rules layout-png logic signoff pending levels steady crossings mode-corners model tone-check plots clean
+.PHONY: stage test setup measure-tests layout rules layout-png logic signoff pending levels lp-offset steady crossings mode-corners model tone-check plots clean
 
 # main bench at tt, figures printed
 stage: setup layout
@@ -61,6 +61,11 @@ crossings: setup layout
 MODE_CORNERS := slow_hot,slow_cold,fast_cold,fast_hot
 mode-corners: setup layout logic
 	signoff sim -j 2 signoff/alpfold.toml mode_enter mode_leave --corner $(MODE_CORNERS) --out build/mode_corners
+
+# offset of the low-power setting over 30 samples, doc/low-power-offset.md
+lp-offset: setup layout
+	signoff sim -j $(JOBS) benches/long.toml lp_stage_offset --corner tt --samples 30 --at temp=27 --out build/lp_offset/27C
+	signoff sim -j $(JOBS) benches/long.toml lp_stage_offset --corner tt --samples 30 --at temp=125 --out build/lp_offset/125C
 
 # short coherent tone on the transistor stage against the model, doc/model-harmonics.md
 tone-check: setup layout
