@@ -4,9 +4,9 @@
 // and valid is steady when the next stage samples late in p1. After reset and after each change of
 // setting, valid stays low for BLANK_PERIODS clock periods.
 module alp_ctrl #(
-    // At slow_hot the held output is back within 4 mV of its target one sample after
-    // leaving the low-power setting and at once when entering it (mode_enter and
-    // mode_leave), so eight periods leave a margin of eight
+    // At slow_hot the held output is back within 4 mV one sample after leaving the
+    // low-power setting and at its steady error three samples after either change
+    // (mode_leave, mode_enter), so eight periods leave five of margin
     parameter int BLANK_PERIODS = 8
 ) (
     input  logic clk,

@@ -75,17 +75,25 @@ resets to 1 and a flip-flop cell whose latch nets it does not know.
 ## Blanking count
 
 The count was first set to a provisional 16 and the two benches were run at
-slow_hot with the low-power bias. Entering the low-power setting, every sample
-after the change was already within 4 mV (`samples_to_settle` = 0). Leaving it,
-the first sample amplified at 10 MHz after `lp_bias` fell was 4.18 mV off,
-because the bias had not fully returned to the full setting within that one
-amplification phase, and the next was 1.60 mV off (`samples_to_settle` = 1).
-That mode_leave run still started from the full setting's levels, since the
-low-power levels were not yet generated. `BLANK_PERIODS` is 8, a margin of
-eight periods over the slowest change seen. The common-mode loop and the
-references (vcmi moves by about 110 mV between the settings at slow_hot) were
-not measured separately. The held error of every blanked sample after the first
-is at its steady value, which is where they would show.
+slow_hot with the low-power bias, then again with a count of 8 and the
+low-power levels. The table gives the held error of the first samples after
+the change at slow_hot with the count of 8. Each of those samples is a
+full-scale step, and the steady error of a full-scale sample there is about
+1.5 mV.
+
+| sample after the change | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| mode_enter, error in mV | -3.12 | -2.16 | -0.65 | 1.17 |
+| mode_leave, error in mV | -10.79 | 3.22 | -2.06 | 1.49 |
+
+Leaving the low-power setting, the first sample is amplified at 10 MHz while
+the bias is still returning to its full currents, and it is 10.8 mV off. The
+held error is within 4 mV from the second sample on (`samples_to_settle` = 1)
+and at its steady value from the third or fourth. `BLANK_PERIODS` is 8, which
+leaves five periods of margin over the slowest of these. The references (vcmi
+moves by about 110 mV between the settings at slow_hot) and the common-mode
+loop were not measured separately. They reach the held output, which is where
+the table would show them.
 
 ## Results
 
@@ -97,11 +105,13 @@ schematic, `BLANK_PERIODS` = 8 unless stated):
 |---|---|---|---|---|---|---|---|
 | mode_enter | tt | 1.244 | 2 | 2 | 8 | 0 | 621 s |
 | mode_leave | tt | 1.280 | 2 | 2 | 8 | 0 | 672 s |
+| mode_enter | slow_hot | 1.392 | 2 | 2 | 8 | 0 | 744 s |
+| mode_leave | slow_hot | 1.576 | 2 | 2 | 8 | 1 | 748 s |
 | mode_enter, count 16 | slow_hot | 1.523 | 2 | 2 | 16 | 0 | 888 s |
 | mode_leave, count 16, full-setting levels | slow_hot | 1.331 | 2 | 2 | 16 | 1 | 937 s |
 
-The worst blanked sample of mode_leave at tt is the first one after the
-change, at 3.43 mV.
+The worst blanked sample of mode_leave is the first one after the change,
+3.43 mV off at tt and 10.79 mV at slow_hot.
 
 `make logic` took 54 CPU-seconds (40 s user, 14 s system) and 47 s of wall
 time on two cores. The routed controller has 38 cells and no route violation.
