@@ -4,9 +4,9 @@
 // and valid is steady when the next stage samples late in p1. After reset and after each change of
 // setting, valid stays low for BLANK_PERIODS clock periods.
 module alp_ctrl #(
-    // At slow_hot the held output is back within 4 mV one sample after leaving the
-    // low-power setting and at its steady error three samples after either change
-    // (mode_leave, mode_enter), so eight periods leave five of margin
+    // In the mode_enter and mode_leave runs at the slow corners the held output is back
+    // within 4 mV at most two samples after a change and at its steady error after four,
+    // so eight periods leave four of margin
     parameter int BLANK_PERIODS = 8
 ) (
     input  logic clk,

@@ -75,25 +75,28 @@ resets to 1 and a flip-flop cell whose latch nets it does not know.
 ## Blanking count
 
 The count was first set to a provisional 16 and the two benches were run at
-slow_hot with the low-power bias, then again with a count of 8 and the
-low-power levels. The table gives the held error of the first samples after
-the change at slow_hot with the count of 8. Each of those samples is a
-full-scale step, and the steady error of a full-scale sample there is about
-1.5 mV.
+slow_hot with the low-power bias, then with a count of 8 and the low-power
+levels at every corner. The table gives the held error of the first samples
+after the change at the slow corners with the count of 8. Each of those
+samples is a full-scale step, and the steady error of a full-scale sample is
+about 1.5 mV at slow_hot and 0.4 to 0.9 mV at slow_cold.
 
-| sample after the change | 1 | 2 | 3 | 4 |
-|---|---|---|---|---|
-| mode_enter, error in mV | -3.12 | -2.16 | -0.65 | 1.17 |
-| mode_leave, error in mV | -10.79 | 3.22 | -2.06 | 1.49 |
+| sample after the change | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| mode_enter at slow_hot, error in mV | -3.12 | -2.16 | -0.65 | 1.17 | -0.72 |
+| mode_leave at slow_hot, error in mV | -10.79 | 3.22 | -2.06 | 1.49 | -0.70 |
+| mode_enter at slow_cold, error in mV | 0.96 | -4.13 | 1.66 | -1.30 | -0.34 |
+| mode_leave at slow_cold, error in mV | -2.25 | 1.49 | -1.57 | 1.08 | 0.55 |
 
-Leaving the low-power setting, the first sample is amplified at 10 MHz while
-the bias is still returning to its full currents, and it is 10.8 mV off. The
-held error is within 4 mV from the second sample on (`samples_to_settle` = 1)
-and at its steady value from the third or fourth. `BLANK_PERIODS` is 8, which
-leaves five periods of margin over the slowest of these. The references (vcmi
-moves by about 110 mV between the settings at slow_hot) and the common-mode
-loop were not measured separately. They reach the held output, which is where
-the table would show them.
+Leaving the low-power setting at slow_hot, the first sample is amplified at
+10 MHz while the bias is still returning to its full currents, and it is
+10.8 mV off. Entering it at slow_cold, the second sample is 4.13 mV off. The
+held error is within 4 mV from the third sample on (`samples_to_settle` is 2
+at most) and at its steady value from about the fourth. `BLANK_PERIODS` is 8,
+which leaves four periods of margin over the slowest of these. The references
+(vcmi moves by about 110 mV between the settings at slow_hot) and the
+common-mode loop were not measured separately. They reach the held output,
+which is where the table would show them.
 
 ## Results
 
@@ -107,6 +110,10 @@ schematic, `BLANK_PERIODS` = 8 unless stated):
 | mode_leave | tt | 1.280 | 2 | 2 | 8 | 0 | 672 s |
 | mode_enter | slow_hot | 1.392 | 2 | 2 | 8 | 0 | 744 s |
 | mode_leave | slow_hot | 1.576 | 2 | 2 | 8 | 1 | 748 s |
+| mode_enter | slow_cold | 0.706 | 2 | 2 | 8 | 2 | 890 s wall |
+| mode_leave | slow_cold | 0.657 | 2 | 2 | 8 | 0 | 950 s wall |
+| mode_enter | fast_cold | 1.640 | 2 | 2 | 8 | 0 | 832 s wall |
+| mode_enter | fast_hot | 1.805 | 2 | 2 | 8 | 0 | 815 s wall |
 | mode_enter, count 16 | slow_hot | 1.523 | 2 | 2 | 16 | 0 | 888 s |
 | mode_leave, count 16, full-setting levels | slow_hot | 1.331 | 2 | 2 | 16 | 1 | 937 s |
 
@@ -116,4 +123,9 @@ The worst blanked sample of mode_leave is the first one after the change,
 `make logic` took 54 CPU-seconds (40 s user, 14 s system) and 47 s of wall
 time on two cores. The routed controller has 38 cells and no route violation.
 
-`make mode-corners` runs both benches at the four other corners.
+`make mode-corners` runs both benches at the four corners that CI leaves out.
+The slow_cold, fast_cold and fast_hot rows above come from
+`signoff sim -j 2 signoff/alpfold.toml mode_enter mode_leave --corner slow_cold,fast_cold,fast_hot`,
+the same command with three of the corners, sharing the machine with other
+runs, so their times are wall times. mode_leave at fast_cold and fast_hot was
+stopped before it finished and has no figure yet.
