@@ -114,6 +114,7 @@ schematic, `BLANK_PERIODS` = 8 unless stated):
 | mode_leave | slow_cold | 0.657 | 2 | 2 | 8 | 0 | 950 s wall |
 | mode_enter | fast_cold | 1.640 | 2 | 2 | 8 | 0 | 832 s wall |
 | mode_enter | fast_hot | 1.805 | 2 | 2 | 8 | 0 | 815 s wall |
+| mode_leave | fast_cold | 1.629 | 2 | 2 | 8 | 0 | 765 s wall |
 | mode_enter, count 16 | slow_hot | 1.523 | 2 | 2 | 16 | 0 | 888 s |
 | mode_leave, count 16, full-setting levels | slow_hot | 1.331 | 2 | 2 | 16 | 1 | 937 s |
 
@@ -127,5 +128,5 @@ time on two cores. The routed controller has 38 cells and no route violation.
 The slow_cold, fast_cold and fast_hot rows above come from
 `signoff sim -j 2 signoff/alpfold.toml mode_enter mode_leave --corner slow_cold,fast_cold,fast_hot`,
 the same command with three of the corners, sharing the machine with other
-runs, so their times are wall times. mode_leave at fast_cold and fast_hot was
-stopped before it finished and has no figure yet.
+runs, so their times are wall times. mode_leave at fast_hot was stopped before
+it finished and has no figure yet.
