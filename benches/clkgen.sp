@@ -55,6 +55,12 @@ XS8b mid mid p2e p2eb vdd 0 alp_tgate_ref
 * p0: S9, loop size, once a period
 XS9 mid mid p0 p0b vdd 0 alp_tgate_loop
 
+* p0b: S10 between the OTA's fold nodes, which sit about 0.2 V under vdd, and its
+* route inside the drawn OTA (balb, 12.2 fF extracted)
+Vfold vdd fold dc 0.2
+XS10 fold p0b fold vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XCw0ota p0b 0 cparasitic c=12.2f
+
 * phase wiring
 XCw1 p1 0 cparasitic c=40f
 XCw1b p1b 0 cparasitic c=40f

@@ -2,7 +2,7 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 20u
 
 Xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
-Xota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
+Xota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 vdd alp_ota
 
 * load
 Clp outp 0 2.8p

@@ -4,7 +4,7 @@ Iref 0 iref 20u
 
 Xbias iref lp_bias vbtail vbp vbpc vbnc vbn vbcm vcmi vcmo vdd 0 alp_bias
 Xtie lp_bias vdd 0 sg13g2_tielo
-Xota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
+Xota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd 0 vdd alp_ota
 
 * load
 Clp outp 0 2.8p

@@ -26,7 +26,7 @@ Vprobep gate_inp xn dc 0 ac {probe_dm/2}
 Vproben gate_inn xp dc 0 ac {-probe_dm/2}
 Iinjp 0 gate_inp dc 0 ac 0
 Iinjn 0 gate_inn dc 0 ac 0
-xota gate_inp gate_inn outp outn vcmfb_ota vbtail vbp vbpc vbnc vbn vdd 0 alp_ota
+xota gate_inp gate_inn outp outn vcmfb_ota vbtail vbp vbpc vbnc vbn vdd 0 vdd alp_ota
 Vprobecm vcmfb_ota vcmfb dc 0 ac {probe_cm}
 Iinjcm 0 vcmfb_ota dc 0 ac 0
 xcmfb outp outn vcmo vbcm vcmfb p1 p1b p2 p2b vdd 0 alp_cmfb

@@ -56,6 +56,7 @@ DEVICES = {
     "Ma8": Device("nmos", 3.0, 0.3, 12, "p2", "p2", "vss"),
     "Ma9": Device("nmos", 3.0, 0.3, 12, "k1", "p1", "vss"),
     "Ma10": Device("nmos", 3.0, 0.3, 12, "k2", "p2", "vss"),
+    "M19": Device("pmos", 7.0, 0.2, 2, "n1", "balb", "n2"),
 }
 
 # Row plan, bottom to top
@@ -85,7 +86,7 @@ ROWS = [
     "ptap",
     "well",
     "ntap",
-    [("M3 M4 M15 M16", ".C" + "AB" * 12 + "A.")],
+    [("M3 M4 M15 M16", ".C" + "AB" * 12 + "A."), ("M19", "A")],
     [("M3 M4 M15 M16", ".B" + "AB" * 12 + "D.")],
     "ntap",
     [("Ma1 Ma3 Ma5", ".CBCACBCBABCBCCBCCBCBCBCA.")],
@@ -97,12 +98,14 @@ ROWS = [
 ]
 
 # Vertical Metal3 trunks, left to right, with their widths (um). Each pair of
-# half-circuit nets sits mirrored about tail.
+# half-circuit nets sits mirrored about tail, which is centred on the block.
+# balb stands outside vdd and reaches down only to M19 at the right end of the
+# fold-source rows, so the p0b edge has no wire near the input pair.
 TRUNKS = [
     ("vss", 3.0), ("vcmfb", 0.6), ("vbn", 0.6), ("s1", 0.6), ("k1", 1.5), ("p1", 1.5),
     ("j1", 1.5), ("outn", 2.0), ("n1", 1.0), ("inp", 0.6), ("vbtail", 0.6), ("tail", 1.0),
     ("vbp", 0.6), ("inn", 0.6), ("n2", 1.0), ("outp", 2.0), ("j2", 1.5), ("p2", 1.5),
-    ("k2", 1.5), ("s2", 0.6), ("vbnc", 0.6), ("vbpc", 0.6), ("vdd", 3.0),
+    ("k2", 1.5), ("s2", 0.6), ("vbnc", 0.6), ("vbpc", 0.6), ("vdd", 3.0), ("balb", 0.6),
 ]
 TRUNK_SPACE = 0.5
 
@@ -118,7 +121,7 @@ TRACK_MIN = 0.3
 PORTS = {
     "inp": "bottom", "inn": "bottom", "outp": "top", "outn": "top", "vcmfb": "bottom",
     "vbtail": "bottom", "vbp": "top", "vbpc": "top", "vbnc": "bottom", "vbn": "bottom",
-    "vdd": "top", "vss": "bottom",
+    "vdd": "top", "vss": "bottom", "balb": "top",
 }
 
 LAYERS = {
@@ -289,7 +292,6 @@ class Row:
         self.x0 = self.runs[0].x
         self.x1 = self.runs[-1].x + run_span(self.runs[-1])
         self.height = max(run.width for run in self.runs)
-        self.narrow = min(run.width for run in self.runs)
         gates = []
         for run in self.runs:
             for name in run.fingers:
@@ -318,7 +320,7 @@ class Row:
 
     def draw_tracks(self, drawing):
         wanted = [TRACK_WIDTH.get(net, TRACK_DEFAULT) for net in self.nets]
-        room = self.narrow - 0.2 - M2_SPACE * (len(self.nets) - 1)
+        room = self.height - 0.2 - M2_SPACE * (len(self.nets) - 1)
         if TRACK_MIN * len(wanted) > room:
             raise SystemExit(f"row of {self.nets} is too narrow for its tracks")
         while sum(wanted) > room + 1e-9:
@@ -331,6 +333,14 @@ class Row:
         for net, width in zip(self.nets, widths):
             self.tracks[net] = [snap(bottom), snap(bottom + width)]
             bottom += width + space
+
+        # a shorter run must reach the tracks of its own strips
+        for run in self.runs:
+            beyond = sorted(net for net in set(run.nets) if self.tracks[net][1] > self.y + run.width - 0.1 + 1e-6)
+            if beyond:
+                names = sorted({name for name in run.fingers if name})
+                raise SystemExit(f"tracks of {beyond} lie above the {run.width} um fingers of {names}")
+
         for run in self.runs:
             for index, net in enumerate(run.nets):
                 low, high = self.tracks[net]
@@ -347,11 +357,14 @@ class Row:
             return (edge + low, edge + high) if up else (edge - high, edge - low)
 
         bar, bus, cont, line = band(BAR), band(BUS), band(GATE_CONT), band(GATE_LINE)
+        start, stop = None, None
         for run in self.runs:
             run_edge = self.y + run.width if up else self.y
             gates = [index for index, name in enumerate(run.fingers) if name and DEVICES[name].gate == net]
             if not gates:
                 continue
+            start = run.x if start is None else start
+            stop = run.x + run_span(run)
             columns = []
             group = [gates[0]]
             for index in gates[1:] + [None]:
@@ -376,7 +389,7 @@ class Row:
                 if centre - spot >= 0.41:
                     drawing.cuts("via1", centre - VIA / 2, bus[0], centre + VIA / 2, bus[1], 0, 0.03)
                     spot = centre
-        self.gate_lines[net] = [line[0], line[1], self.x0, self.x1]
+        self.gate_lines[net] = [line[0], line[1], start, stop]
 
     def draw_dummy(self, drawing, run, index):
         """Ties a dummy gate through the gate zone to the outer strip beside it."""
@@ -413,8 +426,9 @@ def build(name):
         raise SystemExit(f"row plan and device table disagree (placed, wanted): {wrong}")
 
     # trunk columns
-    trunk_width = sum(width for _, width in TRUNKS) + TRUNK_SPACE * (len(TRUNKS) - 1)
-    x = round(-trunk_width / 2, 2)
+    names = [net for net, _ in TRUNKS]
+    before = TRUNKS[:names.index("tail")]
+    x = round(-sum(width + TRUNK_SPACE for _, width in before) - dict(TRUNKS)["tail"] / 2, 2)
     trunks = {}
     for net, width in TRUNKS:
         trunks[net] = [snap(x), snap(x + width)]

@@ -1,5 +1,5 @@
 * alp_ota: NMOS-input folded cascode with slew-rate enhancer
-.subckt alp_ota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd vss
+.subckt alp_ota inp inn outp outn vcmfb vbtail vbp vbpc vbnc vbn vdd vss balb
 
 * input pair and tail
 XM0 tail vbtail vss vss sg13_lv_nmos w=90u l=1u ng=20 as=17.775p ad=17.775p ps=102.4u pd=102.4u $ 450 uA, unit 4.5/1; W/L of 90 keeps vbtail above the tail node, so the replica in alp_bias can follow it
@@ -60,5 +60,11 @@ XMa7 p1 p1 vss vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.29p ad=7.29p ps=43.86u p
 XMa8 p2 p2 vss vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.29p ad=7.29p ps=43.86u pd=43.86u $ as Ma7
 XMa9 k1 p1 vss vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.29p ad=7.29p ps=43.86u pd=43.86u $ as Ma7
 XMa10 k2 p2 vss vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.29p ad=7.29p ps=43.86u pd=43.86u $ as Ma7
+
+* fold-node balance, S10 on p0b
+* It closes with S9 and opens after it, so the fold nodes are level when x is
+* released after a clipped hold. The drain is the middle strip of the two
+* fingers and the source the two end strips, as drawn.
+XM19 n1 balb n2 vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 .ends alp_ota
