@@ -29,6 +29,7 @@ cross from the pair into the well. From the bottom up:
 | 7 | M0 | one run | vss |
 | 8, 9 | M1, M2 | `ABBAABBAAB` over `BAABBAABBA` | tail |
 | 10, 11 | M3, M4, M15, M16 | interleaved, M15 and M16 at opposite row ends | vdd |
+| 10 | M19 (S10) | `A`, one run at the right end | none |
 | 12 | Ma1, Ma3, Ma5 | 24 pairs in the ratio 1:3:4, centroids within a third of a pitch | vdd |
 | 13 | Ma2, Ma4, Ma6 | row 12 mirrored | vdd |
 | 14 | M11, M12 | one run each, mirrored | outp, outn |
@@ -55,15 +56,34 @@ The cascode pairs (M5 and M6, M7 and M8, M11 and M12, M13 and M14) have
 sources of their own and cannot share a diffusion, so each device is one run
 and the two runs are mirrored about the centre line.
 
+The fold-node switch M19 (S10) is two 7 / 0.2 um fingers around a drain on
+n1, with n2 on both end strips, so its strips land on the n1 and n2 tracks
+that row 10 already carries and the fold nodes get no wire of their own. It is
+shorter than M3 and M4, so the row's tracks are laid out for the 10 um fingers
+and the script checks that every run reaches the tracks of its own strips.
+Its gate is the second gate net of row 10, below the activ, and its Metal2
+gate line runs only from M19 to the balb trunk.
+
 ## Wiring
 
 Every strip of a row drops a Via1 onto a horizontal Metal2 track of its net,
 which runs the length of the row. Every net has one vertical Metal3 trunk, and
 each track meets its trunk with a Via2 array. The trunks are ordered so that
 each half-circuit net sits mirrored about tail (inp and inn, n1 and n2, outn
-and outp, j1 and j2, k1 and k2, p1 and p2, s1 and s2). The ports are labelled on
-Metal3 at the top edge (outp, outn, vbp, vbpc, vdd) or the bottom edge (the
-others).
+and outp, j1 and j2, k1 and k2, p1 and p2, s1 and s2), and tail is centred on
+the block. The ports are labelled on Metal3 at the top edge (outp, outn, vbp,
+vbpc, vdd, balb) or the bottom edge (the others).
+
+balb carries p0b, whose edge must not reach xp and xn unequally. Its trunk
+stands right of vdd and starts at row 10, so it comes in from the top and
+never passes the input pair, whose gate lines and trunks end at row 9. In the
+extracted netlist balb couples to neither inp nor inn (no capacitance is
+listed, and the smallest one Magic lists in the block is 2 aF), and to n1 and
+n2 by 0.63 and 0.70 fF, a difference of 0.07 fF. Its largest coupling is
+1.72 fF to j1, whose lowest track runs 0.3 um above the gate line for 9 um.
+j1 moves only while p0b switches, before p2, so that coupling does not reach
+a held sample. balb carries 12.2 fF of wiring in all, 7.1 fF of it to vdd
+(`signoff extract signoff/alpfold_ota.toml alp_ota`, build/extracted/alp_ota.spice).
 
 | nets | trunk width | track width |
 |---|---|---|
@@ -91,14 +111,14 @@ From `signoff run signoff/alpfold_ota.toml` on this layout:
 | DRC | no error |
 | LVS | match |
 | area (alp_ota.area_um2) | 9739 um2 |
-| wiring capacitance (alp_ota.wiring_fF) | 1313 fF |
+| wiring capacitance (alp_ota.wiring_fF) | 1327 fF |
 | dc_gain, extracted | 63.49 dB at slow_hot, up to 71.36 dB at fast_cold |
 | planted LVS fault (pair_drain) | caught |
 
-The run ends in FAIL only because `alpfold_ota:spec:dc_gain` still stands in
-`signoff/pending` although nothing fails under it.
+The run ends in SIGNOFF PASS. M19 left the area and the gain unchanged and
+added 14 fF of wiring, 12 fF of it on balb.
 
-The largest wiring loads are on n1 and n2 (176 and 171 fF, a third of it to
+The largest wiring loads are on n1 and n2 (178 and 174 fF, a third of it to
 vdd from the alternating strips of M3), the outputs (141 and 136 fF), s1 and
 s2 (89 and 93 fF) and k1 and k2 (83 and 86 fF). The block grew from 8667 to
 9739 um2 against the first layout, mostly because the sink rows now carry the
