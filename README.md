@@ -51,7 +51,7 @@ transistors, and carries the long THD record.
 | cell | file | contents |
 |---|---|---|
 | alp_stage | `spice/alp_stage.spice` | the stage, ports `vdd vss iref clk vinp vinn outp outn` |
-| alp_ota | `spice/alp_ota.spice` | NMOS pair, folded cascode, enhancer Ma1 to Ma10 with output cascodes M11 to M14 |
+| alp_ota | `spice/alp_ota.spice` | NMOS pair, folded cascode, enhancer Ma1 to Ma10 with output cascodes M11 to M14, fold-node switch M19 (S10) on its own pin balb |
 | alp_bias | `spice/alp_bias.spice` | wide-swing cascode bias, vcmi from a pair and tail replica, vcmo, vbcm from a half-OTA replica |
 | alp_cmfb | `spice/alp_cmfb.spice` | switched-capacitor common-mode feedback |
 | alp_sc | `spice/alp_sc.spice` | switches S1 to S9 and the capacitors C1, C2, C3, CL |
@@ -65,7 +65,8 @@ hold and sampling phase p1. p1e and p2e fall about half a nanosecond before p1
 and p2. S3 opens first at the end of p1, and S4, S5 and S8, the switches at
 vcmi potential, open first at the end of p2, each NMOS half before its PMOS
 half (`doc/notes/turn-off-order.md`). One p0 pulse a period, in the gap from
-p1 to p2, shorts xp to xn, so a clipped sample does not reach the next one. x
+p1 to p2, shorts xp to xn and, through S10 inside the OTA, n1 to n2, so a
+clipped sample does not reach the next one (`doc/notes/shock-recovery.md`). x
 is not cleared before the hold: it enters p1 at the main loop's offset and
 error, so the hold takes almost no charge out of C3 (`doc/notes/held-offset.md`).
 
@@ -81,6 +82,7 @@ error, so the hold takes almost no charge out of C3 (`doc/notes/held-offset.md`)
 | S7 | C3 left and x | p1 | ref |
 | S8 | C3 left and vcmi | p2e | ref |
 | S9 | xp and xn | p0 | loop |
+| S10 | n1 and n2, the OTA's fold nodes (M19 in alp_ota) | p0 | PMOS 14 / 0.2 um on p0b |
 
 The switch sizes are `alp_tgate_loop` (NMOS 24 / 0.4 um, PMOS 54 / 0.2 um),
 `alp_tgate_track` (half of that) and `alp_tgate_ref` (NMOS 6 / 0.4 um, PMOS
