@@ -4,9 +4,9 @@
 
 The over-range packet of `stage_sequence` went from 1.5 FS to a packet that
 takes each input to 40 mV from its rail (2.8 FS at 1.2 V). The -FS sample
-after it is now held 7.12 mV off at tt against 4 mV, where the 1.5 FS packet
-left every sample within 1.02 mV. `stage_shock` runs the same packet in four
-samples and holds it as the `shock_function` row:
+after it was then held 7.12 mV off at tt against 4 mV, where the 1.5 FS packet
+had left every sample within 1.02 mV. `stage_shock` runs the same packet in
+four samples and holds it as the `shock_function` row:
 
 | corner | packet | sample after the packet | command |
 |---|---|---|---|
@@ -14,7 +14,7 @@ samples and holds it as the `shock_function` row:
 | slow_hot, 1.08 V | 2.5 FS | 5.49 mV | the same with `--corner slow_hot` |
 | fast_cold, 1.32 V | 3.1 FS | 8.29 mV | the same with `--corner fast_cold` |
 
-`stage_sequence` at tt gives the same 7.12 mV (`signoff sim
+`stage_sequence` at tt gave the same 7.12 mV (`signoff sim
 signoff/alpfold.toml stage_sequence --corner tt`). All are extracted OTA.
 
 ## Cause
@@ -48,15 +48,75 @@ apart.
 
 ## Fix
 
-A switch between the fold nodes, closed in p0, balances them before x is
-released. The fold nodes sit near vdd, so a PMOS alone on p0b does it. In a
-scratch copy of the stage with a 14 / 0.2 um PMOS on the extracted OTA's fold
-nodes, the sample after the packet came to 1.2 to 2.5 mV at tt, slow_hot and
-fast_cold, each at 1.08 and 1.32 V, and `stage_sequence` at tt to 1.81 mV.
-Settling, slew, the held error of the full-scale steps, supply current and
-the phase margins at tt moved by at most 0.15 ns, 0.6 V/us, 0.07 mV,
-0.3 uA and 0.13 deg.
+S10 is a PMOS switch between the fold nodes, M19 in `alp_ota` (14 / 0.2 um,
+two fingers), with its gate on the OTA's own pin balb, which `alp_core` ties
+to p0b. The fold nodes sit 0.09 to 0.25 V under vdd, where an NMOS half with
+its gate at vdd would stay off, so the switch is a PMOS alone. S9 is fully
+open once p0b has risen to about 0.25 V, and S10 opens later in the same edge,
+near the fold-node level less |Vtp|. The fold nodes are therefore still
+shorted when x is released. Whatever reaches the fold nodes after that
+instant (S10's own channel charge, the rest of the p0b edge) does not reach
+the sample, because x keeps its charge and the fold nodes are level again at
+the end of p2.
 
-The switch is a change to the drawn OTA and to the switch scheme, so it is
-reviewed before it is built, and `function_typical` and `shock_function`
-stand in `signoff/pending` until then.
+The switch does not settle the fold nodes so much as divide them. Its
+on-resistance (about 310 ohm at tt) works against the fold nodes' own
+differential resistance (about 2.6 kohm), and the time constant is near
+0.15 ns against a p0 pulse of 1.00 ns at fast_cold. What is left of the
+fold-node difference is set by that ratio and not by the pulse width. So
+`stage_shock` must be rerun after a change to S10's size, to the fold or
+cascode bias, or to the low-power bias, and after a clock generator change
+that brings p0 under about 0.5 ns.
+
+The width came from a scratch copy with the switch as a schematic device on
+the extracted OTA, at fast_cold, the corner with the narrowest p0. Without it
+the figure was 8.29 mV, with 7 um 3.27 mV, with 14 um 2.52 mV and with 28 um
+2.08 mV. Doubling past 14 um would buy 0.44 mV for twice the load on p0b, and
+fast_cold's clock_nodes figure has the least room of the clock rows.
+
+The OTA layout places M19 at the end of the fold-source row and brings balb
+in from the top, away from the input pair (`layout.md`).
+
+## Results
+
+Sample after the packet, drawn and extracted OTA with M19, from `signoff sim
+signoff/alpfold.toml stage_shock --corner C [--at vdd=V]`:
+
+| corner | supply | packet | before | with S10 |
+|---|---|---|---|---|
+| tt | 1.2 V | 2.8 FS | 7.12 mV | 1.85 mV |
+| slow_hot | 1.08 V | 2.5 FS | 5.49 mV | 1.83 mV |
+| fast_cold | 1.32 V | 3.1 FS | 8.29 mV | 2.56 mV |
+| fast_hot | 1.08 V | 2.5 FS | not run | 2.31 mV |
+| slow_cold | 1.32 V | 3.1 FS | not run | 1.68 mV |
+| tt, packet of the other sign | 1.2 V | -2.8 FS | not run | 1.91 mV |
+
+The levels in `stage_levels.inc` exist for the corners' own supplies, so the
+`--at vdd` runs start from those of the corner with the same supply and
+temperature. Their first sample is a warm-up and is not counted. The packet
+of the other sign was run once from a copy of the deck with sensor_p and
+sensor_n exchanged, so that every sample changes sign. That copy is not kept.
+
+`stage_sequence` at tt, twelve samples with the packet, went from 7.12 to
+1.85 mV (`signoff sim signoff/alpfold.toml stage_sequence --corner tt`), so
+`function_typical` and `shock_function` are met.
+
+Normal figures at tt moved as below. The figures without S10 were run again
+on the version just before it, so both columns come from the same kit and
+bias. Both are extracted OTA except the clock generator, which is a
+schematic with S10's gate and the balb route (12.2 fF) as loads on p0b.
+
+| figure | limit | without S10 | with S10 | command |
+|---|---|---|---|---|
+| settling | 40 ns max | 25.15 ns | 25.36 ns | `signoff sim signoff/alpfold.toml stage_step --corner tt` |
+| slew, worse edge | 150 V/us min | 214.7 V/us | 213.9 V/us | the same |
+| function | 4 mV max | 0.86 mV | 0.79 mV | the same |
+| supply current | 1.3 mA max | 0.7602 mA | 0.7606 mA | the same |
+| phase margin, p2 | 60 deg min | 68.07 deg | 67.88 deg | `signoff sim signoff/alpfold.toml stage_loop --corner tt` |
+| phase margin, hold | 60 deg min | 69.25 deg | 69.08 deg | the same |
+| phase margin, common mode | 60 deg min | 104.55 deg | 104.55 deg | the same |
+| clock gap, fast_cold | 0.3 ns min | 0.369 ns | 0.369 ns | `signoff sim signoff/alpfold.toml clkgen --corner fast_cold` |
+| clock nodes, fast_cold | 100 mV max | 95.31 mV | 95.77 mV | the same |
+| turn-off order, fast_cold | 20 ps min | 71.2 ps | 71.2 ps | the same |
+
+The p0 pulse stays 1.00 ns wide at fast_cold.
