@@ -99,8 +99,8 @@ ROWS = [
 
 # Vertical Metal3 trunks, left to right, with their widths (um). Each pair of
 # half-circuit nets sits mirrored about tail, which is centred on the block.
-# balb stands outside vdd and reaches down only to M19 at the right end of the
-# fold-source rows, so the p0b edge has no wire near the input pair.
+# balb stands outside vdd and reaches down only to M19 at the right end of row
+# 10, so the p0b edge has no wire near the input pair.
 TRUNKS = [
     ("vss", 3.0), ("vcmfb", 0.6), ("vbn", 0.6), ("s1", 0.6), ("k1", 1.5), ("p1", 1.5),
     ("j1", 1.5), ("outn", 2.0), ("n1", 1.0), ("inp", 0.6), ("vbtail", 0.6), ("tail", 1.0),
