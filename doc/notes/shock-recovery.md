@@ -120,3 +120,21 @@ schematic with S10's gate and the balb route (12.2 fF) as loads on p0b.
 | turn-off order, fast_cold | 20 ps min | 71.2 ps | 71.2 ps | the same |
 
 The p0 pulse stays 1.00 ns wide at fast_cold.
+
+Offset over the first three mismatch samples moved by less than 0.07 mV at
+either temperature (`signoff sim -j 2 signoff/alpfold.toml stage_offset
+--corner tt --samples 3`, which runs 27 and 125 C, extracted OTA). The column
+without S10 comes from a copy in which `alp_core` holds balb at vdd, so S10
+never closes but the drawn OTA is the same:
+
+| sample | 27 C, S10 held off | 27 C | 125 C, S10 held off | 125 C |
+|---|---|---|---|---|
+| 1 | 1.472 mV | 1.404 mV | 1.504 mV | 1.447 mV |
+| 2 | -0.224 mV | -0.232 mV | -0.289 mV | -0.300 mV |
+| 3 | 1.260 mV | 1.228 mV | 1.380 mV | 1.352 mV |
+
+Note that the samples cannot be compared with a run on the layout without
+M19. Magic lists the extracted fingers in a new order whenever the drawing
+changes, so the same sample number gives every finger a different draw. On
+the layout just before M19 the same command gave -0.780, 1.240 and 0.706 mV
+at 27 C. The 30-sample offset row has to be run again on this layout.
