@@ -101,7 +101,7 @@ sensor_n exchanged, so that every sample changes sign. That copy is not kept.
 1.85 mV (`signoff sim signoff/alpfold.toml stage_sequence --corner tt`), so
 `function_typical` and `shock_function` are met.
 
-Normal figures at tt moved as below. The figures without S10 were run again
+Normal figures at tt, and the clock rows at fast_cold, moved as below. The figures without S10 were run again
 on the version just before it, so both columns come from the same kit and
 bias. Both are extracted OTA except the clock generator, which is a
 schematic with S10's gate and the balb route (12.2 fF) as loads on p0b.
@@ -127,7 +127,7 @@ either temperature (`signoff sim -j 2 signoff/alpfold.toml stage_offset
 without S10 comes from a copy in which `alp_core` holds balb at vdd, so S10
 never closes but the drawn OTA is the same:
 
-| sample | 27 C, S10 held off | 27 C | 125 C, S10 held off | 125 C |
+| sample | 27 C, S10 held off | 27 C, S10 on p0b | 125 C, S10 held off | 125 C, S10 on p0b |
 |---|---|---|---|---|
 | 1 | 1.472 mV | 1.404 mV | 1.504 mV | 1.447 mV |
 | 2 | -0.224 mV | -0.232 mV | -0.289 mV | -0.300 mV |
@@ -135,6 +135,6 @@ never closes but the drawn OTA is the same:
 
 Note that the samples cannot be compared with a run on the layout without
 M19. Magic lists the extracted fingers in a new order whenever the drawing
-changes, so the same sample number gives every finger a different draw. On
+changes, so a sample number no longer gives each finger the same draw. On
 the layout just before M19 the same command gave -0.780, 1.240 and 0.706 mV
 at 27 C. The 30-sample offset row has to be run again on this layout.
