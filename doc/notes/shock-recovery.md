@@ -87,6 +87,8 @@ signoff/alpfold.toml stage_shock --corner C [--at vdd=V]`:
 | tt | 1.2 V | 2.8 FS | 7.12 mV | 1.85 mV |
 | slow_hot | 1.08 V | 2.5 FS | 5.49 mV | 1.83 mV |
 | fast_cold | 1.32 V | 3.1 FS | 8.29 mV | 2.56 mV |
+| slow_cold | 1.08 V | 2.5 FS | not run | 1.79 mV |
+| fast_hot | 1.32 V | 3.1 FS | not run | 2.32 mV |
 | fast_hot | 1.08 V | 2.5 FS | not run | 2.31 mV |
 | slow_cold | 1.32 V | 3.1 FS | not run | 1.68 mV |
 | tt, packet of the other sign | 1.2 V | -2.8 FS | not run | 1.91 mV |
