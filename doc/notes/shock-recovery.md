@@ -92,11 +92,12 @@ signoff/alpfold.toml stage_shock --corner C [--at vdd=V]`:
 | fast_hot | 1.08 V | 2.5 FS | not run | 2.31 mV |
 | slow_cold | 1.32 V | 3.1 FS | not run | 1.68 mV |
 | tt, packet of the other sign | 1.2 V | -2.8 FS | not run | 1.91 mV |
+| fast_cold, packet of the other sign | 1.32 V | -3.1 FS | not run | 2.64 mV |
 
 The levels in `stage_levels.inc` exist for the corners' own supplies, so the
 `--at vdd` runs start from those of the corner with the same supply and
-temperature. Their first sample is a warm-up and is not counted. The packet
-of the other sign was run once from a copy of the deck with sensor_p and
+temperature. Their first sample is a warm-up and is not counted. The packets
+of the other sign were run from a copy of the deck with sensor_p and
 sensor_n exchanged, so that every sample changes sign. That copy is not kept.
 
 `stage_sequence` at tt, twelve samples with the packet, went from 7.12 to
