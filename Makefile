@@ -60,7 +60,7 @@ crossings: setup layout
 # the two mode changes at the four corners that CI leaves out, doc/notes/mode-controller.md
 MODE_CORNERS := slow_hot,slow_cold,fast_cold,fast_hot
 mode-corners: setup layout logic
-	signoff sim -j 2 signoff/alpfold.toml mode_enter mode_leave --corner $(MODE_CORNERS) --out build/mode_corners
+	signoff sim -j $(JOBS) signoff/alpfold.toml mode_enter mode_leave --corner $(MODE_CORNERS) --out build/mode_corners
 
 # offset of the low-power setting over 30 samples, doc/low-power-offset.md
 lp-offset: setup layout

@@ -352,8 +352,12 @@ Findings while building the model
      - model (settle_error_pct, slew_vus_transistor, slew_vus_icarus,
        slew_vus_verilator) at tt
 
-Findings of the review of the mode controller
----------------------------------------------
+Review of the low-power setting plan
+------------------------------------
+
+The plan of the second setting went to a fresh reviewer, who ran the halved
+bias on the schematic at every corner before anything was built. Figures
+below are from the built setting, extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +368,20 @@ Findings of the review of the mode controller
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - With every bias current halved, the common-mode loop gain at fast_hot
+       falls from 2.48 to 1.96 at 100 kHz and its phase there rises to
+       20.1 deg, which stage_loop refuses as a wrong loop sign, so none of
+       the three margins has a value. The transconductance of M9b and M10b
+       halves while the leakage at 125 C does not.
+     - breaks the three margins of the low-power setting at fast_hot
+     - In the low-power setting alp_bias also turns off MP4b, three quarters
+       of the vbn branch, so M9b and M10b carry nearly all of Ic. The loop
+       gain at fast_hot is 3.43 at 7.7 deg
+       (``doc/notes/lp-common-mode-loop.md``).
+     - lp_stage_loop at every corner: lp_phase_margin 62.8 to 67.5 deg,
+       lp_hold_phase_margin 64.1 to 71.5 deg, lp_cmfb_phase_margin 101.7 to
+       103.9 deg
    * - L2
      - One mode-change run from reset through both changes needs about 29
        periods at 10 MHz and 15 at 5 MHz, 19 to 25 CPU-minutes, and the
@@ -391,3 +409,141 @@ Findings of the review of the mode controller
      - ``valid`` falls at once with ``rst_n``, and the next stage qualifies
        ``valid`` with ``rst_n``.
      - the logic bench's reset test, not built yet (``signoff/pending``)
+
+Review of the built stage
+-------------------------
+
+The stage as landed was reviewed by one fresh reviewer, who ran single benches
+on the extracted OTA, and its layout by a second. G1 is repaired here. G2 and
+K1 to K5 are left for the next piece of work, which revisits the OTA layout and
+the datasheet once the sizes of both settings stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A rail-to-rail packet (each input 40 mV from its rail, 2.5 FS at
+       1.08 V) followed by -FS leaves the next sample 7.12 mV off at tt,
+       5.49 mV at slow_hot and 8.29 mV at fast_cold (3.1 FS). Through the
+       clipped hold the cascodes sit in triode and the fold nodes stay 125 to
+       170 mV apart when S9 opens, and the pair's gate charge on x follows
+       them through Cgd (``doc/notes/shock-recovery.md``).
+     - breaks function after a large shock
+     - S10, a PMOS 14 / 0.2 um (M19 in alp_ota) between the fold nodes,
+       closed in p0. Shorting the outputs in p0 was not taken, because it
+       would take the 0.8 V step out of every p2. The change had its own
+       review (S1 to S6 below).
+     - stage_sequence with the rail-to-rail packet (function_typical) at tt,
+       1.85 mV; own row shock_function on stage_shock at slow_hot 1.83 mV and
+       fast_cold 2.56 mV, all in CI
+   * - G2
+     - When S8 opens, C3 freezes kT/C of about 148 uV differential at 27 C,
+       which the hold loop moves onto the held output, against the 123.6 uV
+       that the datasheet quotes for p2 alone.
+     - a datasheet figure without its largest term
+     - The datasheet gives the held-output noise beside the p2 figure.
+     - not built yet: the datasheet of the next piece
+   * - K1
+     - The extracted netlist puts about 91 um2 of junction more on n1 and n2
+       than their drawn strips.
+     - degrades settling margin by about 2.5 ns
+     - Find whether the area is drawn or bookkeeping, and end the rows on
+       rails if it is drawn.
+     - not built yet: the OTA layout's second round
+   * - K2
+     - Matched gates sit under unequal Metal3 trunks (49.9 % of M1's gate area
+       against 42.0 % of M2's).
+     - degrades matching on silicon
+     - Route trunks beside the matched arrays or cover each pair alike.
+     - not built yet: the OTA layout's second round
+   * - K3
+     - M9a and M10a, and M15 and M16, are point symmetric 24.5 and 55 um
+       apart.
+     - degrades matching, minor
+     - Cross-couple them.
+     - not built yet: the OTA layout's second round
+   * - K4
+     - Side-2 tracks always run next to the top gate line (outn 10.9 fF to
+       vbpc against 18.6 fF for outp).
+     - cosmetic
+     - Mirror twin tracks about each row's centre line.
+     - not built yet: the OTA layout's second round
+   * - K5
+     - A third of the area is empty beside narrow rows, and every Metal2
+       track runs the full row.
+     - cosmetic, area and settling
+     - Trim the tracks and pack the narrow rows.
+     - not built yet: the OTA layout's second round
+
+Review of the fold-node switch
+------------------------------
+
+S10 went to a fresh reviewer with the specification and the changed plan
+alone, before it was built. The reviewer worked by hand. Figures in the last
+column are from the built switch, drawn and extracted OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 26 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After S9 opens, xp and xn float until S4 and S5 close, and any charge
+       that the rest of the p0b edge couples into them unequally stays in the
+       sample, 0.42 mV per fF of difference at 1.08 V. About 3 fF would break
+       the sample after a packet at fast_cold. The plan asked for symmetry
+       towards the fold nodes instead.
+     - degrades a margin, breaks function above about 3 fF
+     - balb, the switch's gate pin, has its own trunk that comes in from the
+       top and starts at the fold-source row, so it never passes the input
+       pair.
+     - extraction of alp_ota: no capacitance from balb to inp or inn is
+       listed (the smallest listed in the block is 2 aF), 0.63 and 0.70 fF to
+       n1 and n2 (``doc/notes/layout.md``); stage_step and stage_shock in CI
+   * - S2
+     - The switch divides the fold-node difference (about 310 ohm against
+       the fold nodes' 2.6 kohm) rather than settling it within p0, so the
+       width of p0 is not what sets the figure.
+     - cosmetic, no margin moves
+     - The mechanism is stated so in the shock note, with the changes that
+       must rerun stage_shock (S10's size, the fold or cascode bias, the
+       low-power bias, a p0 under about 0.5 ns).
+     - ``doc/notes/shock-recovery.md``
+   * - S3
+     - The prototype had not been run at fast_hot at 1.08 V, slow_cold at
+       1.32 V, with a packet of the other sign, or in the low-power setting.
+     - coverage gap
+     - Runs on the built switch, outside CI.
+     - stage_shock: fast_hot at 1.08 V 2.31 mV, slow_cold at 1.32 V
+       1.68 mV, the packet of the other sign 1.91 mV at tt and 2.64 mV at
+       fast_cold, each from a scratch copy or ``--at vdd``
+       (``doc/notes/shock-recovery.md``). The low-power setting was not run,
+       because stage_shock is timed for the 10 MHz clock.
+   * - S4
+     - The plan's offset seeds were said to be at 27 C only while the table
+       had 125 C columns.
+     - cosmetic
+     - The shock note gives both temperatures with the command.
+     - ``doc/notes/shock-recovery.md``
+   * - S5
+     - The plan gave the open fault as 5.1 mV at tt against its own 7.12 mV.
+     - cosmetic
+     - 7.12 mV is used throughout.
+     - ``doc/notes/shock-recovery.md``
+   * - S6
+     - The instance gave equal drain and source areas for a two-finger
+       device.
+     - cosmetic
+     - n1 is the middle strip (2.66 um2, 14.76 um)
+       and n2 the two end strips (4.76 um2, 29.36 um), as extracted.
+     - LVS of alp_ota (``signoff run signoff/alpfold_ota.toml``)

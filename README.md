@@ -26,11 +26,12 @@ transistors, and carries the long THD record.
 ## Block diagram
 
 ```
-                  iref (20 uA)                 clk (10 MHz)
-                      |                             |
-               +------v------+              +-------v------+
-               |  alp_bias   |              |  alp_clkgen  |
-               +--+-------+--+              +-------+------+
+   rst_n, lp      iref (20 uA)                 clk (10 or 5 MHz)
+       |              |                             |
+ +-----v----+ lp_bias +------v------+              +-------v------+
+ | alp_ctrl |-------->|  alp_bias   |              |  alp_clkgen  |
+ +-----+----+         +--+-------+--+              +-------+------+
+       v valid
        vbtail vbp |       | vcmi vcmo vbcm          | p1 p1e p2 p2e p0 and bars
        vbpc vbnc  |       |                         |
        vbn        |   +---v-------------------------v---+
@@ -50,13 +51,40 @@ transistors, and carries the long THD record.
 
 | cell | file | contents |
 |---|---|---|
-| alp_stage | `spice/alp_stage.spice` | the stage, ports `vdd vss iref clk vinp vinn outp outn` |
+| alp_stage | `spice/alp_stage.spice` | the stage: alp_core with alp_ctrl |
+| alp_core | `spice/alp_core.spice` | the analog blocks, with `lp_bias` as a port |
+| alp_ctrl | `rtl/alp_ctrl.sv` | mode controller, taken by `make logic` through the kit's OpenROAD flow to `build/logic/alp_ctrl.spice`, a subcircuit of the kit's sg13g2 cells |
 | alp_ota | `spice/alp_ota.spice` | NMOS pair, folded cascode, enhancer Ma1 to Ma10 with output cascodes M11 to M14, fold-node switch M19 (S10) on its own pin balb |
 | alp_bias | `spice/alp_bias.spice` | wide-swing cascode bias, vcmi from a pair and tail replica, vcmo, vbcm from a half-OTA replica, half currents while lp_bias is high |
 | alp_cmfb | `spice/alp_cmfb.spice` | switched-capacitor common-mode feedback |
 | alp_sc | `spice/alp_sc.spice` | switches S1 to S9 and the capacitors C1, C2, C3, CL |
 | alp_clkgen | `spice/alp_clkgen.spice` | non-overlapping p1, p1e, p2, p2e and one p0 pulse a period |
 | alp_tgate_loop, _track, _ref | `spice/alp_tgate_*.spice` | the three transmission-gate sizes |
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | in | reference current, 20 uA into the stage |
+| clk | in | stage clock, 10 MHz in the full setting, 5 MHz in the low-power setting |
+| rst_n | in | asynchronous reset, active low, released through a synchronizer |
+| lp | in | asynchronous, 1 selects the low-power setting |
+| vinp, vinn | in | sensor inputs |
+| outp, outn | out | held differential output |
+| valid | out | high while the held output is a settled sample of the present setting |
+
+The port order of alp_stage is `vdd vss iref clk rst_n lp vinp vinn outp outn
+valid`. alp_ctrl passes `lp` through two flip-flops and changes the setting
+only at the clock's falling edge, where the hold starts. After reset and after
+each change, `valid` stays low for 8 clock periods, and it moves only at the
+falling edge except that `rst_n` clears it at once, so the next stage
+qualifies `valid` with `rst_n`. Reset selects the full setting, so the
+start-up row is that of the full setting. To leave the low-power setting,
+`lp` must fall first and the clock may return to 10 MHz only after `valid`
+has fallen; entering it, the clock may slow at any time
+(`doc/notes/mode-controller.md`). A bench in which neither `lp` nor `rst_n`
+moves uses alp_core and holds `lp_bias` with the kit's tie cell.
 
 ## Switch timing
 
@@ -192,15 +220,17 @@ new figures. Against the version before the split, the supply current is
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit in
 `$PDK_ROOT` with its KLayout PCells (`$PYTHON_EXE` names the Python that
 imports them), Icarus Verilog and Verilator (with g++) for the stage model,
-Python 3 with NumPy, pytest and the `klayout` package, and `signoff`, the
-sign-off command of this machine. `.ci/run` installs Icarus Verilog, Verilator
+Python 3 with NumPy, pytest and the `klayout` package, the OpenROAD flow
+scripts in `$FLOW_HOME` with `openroad`, `yosys` and `klayout` on the PATH for
+`make logic`, and `signoff`, the sign-off command of this machine. `.ci/run` installs Icarus Verilog, Verilator
 and g++ from Debian's packages where they are missing. Both commands below
 install the Python packages themselves and build the layout.
 
 ```
 make stage    # draws the OTA, runs stage_step at tt and prints its figures
 make test     # measurement and rule-script tests, the layout and its own rule check,
-              # signoff run on each configuration in signoff/, the pending list
+              # the controller's gates (make logic), signoff run on each configuration
+              # in signoff/, the pending list
 ```
 
 `make test` runs `signoff run` whole on `signoff/alpfold.toml` (the stage)
@@ -226,6 +256,8 @@ make levels       # starting levels of the transient benches, benches/stage_leve
 make steady       # stage_step for 20 periods at every corner against the bench (doc/steady-state.md)
 make crossings    # block benches at the crossings of the ranges (doc/crossings.md)
 make tone-check   # a short coherent tone on the transistors against the model (doc/model-harmonics.md)
+make mode-corners # mode_enter and mode_leave at the four corners that CI leaves out (doc/notes/mode-controller.md)
+make lp-offset    # offset of the low-power setting, 30 samples at tt, 27 and 125 C (doc/notes/lp-offset.md)
 ```
 
 The model bench alone, and the datasheet's plots from its run and from the
