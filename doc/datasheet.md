@@ -273,4 +273,5 @@ resistance of S1 (`model-harmonics.md`).
 - The layout of anything but the OTA: switches, capacitors, bias, CMFB and
   clock generator are schematics with estimated wire loads.
 - Mismatch at corners other than tt, except the one fast_hot run at 125 C.
-- The lower-power speed setting, which is later work.
+- The low-power setting and the mode controller: this datasheet describes the
+  full setting only, and the README has the low-power rows and the pins.

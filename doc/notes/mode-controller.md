@@ -124,9 +124,26 @@ The worst blanked sample of mode_leave is the first one after the change,
 `make logic` took 54 CPU-seconds (40 s user, 14 s system) and 47 s of wall
 time on two cores. The routed controller has 38 cells and no route violation.
 
+The table above was taken before the fold-node switch S10 was added to the
+OTA and before the starting levels were made again. On the version with both,
+`make mode-corners JOBS=4` (that is, `signoff sim -j 4 signoff/alpfold.toml
+mode_enter mode_leave --corner slow_hot,slow_cold,fast_cold,fast_hot`, OTA
+extracted) gave:
+
+| corner | mode_enter worst_error_mv | samples_to_settle | mode_leave worst_error_mv | samples_to_settle |
+|---|---|---|---|---|
+| slow_hot | 1.313 | 0 | 1.483 | 1 |
+| slow_cold | 0.691 | 0 | 0.588 | 0 |
+| fast_cold | 1.578 | 0 | 1.561 | 0 |
+| fast_hot | 1.748 | 0 | 1.813 | 1 |
+
+Every sample flagged valid is within 4 mV at the four corners, with 2 valid
+samples before and after each change and 8 blanked. The tt figures of this
+version come from CI (the README).
+
 `make mode-corners` runs both benches at the four corners that CI leaves out.
 The slow_cold, fast_cold and fast_hot rows above come from
 `signoff sim -j 2 signoff/alpfold.toml mode_enter mode_leave --corner slow_cold,fast_cold,fast_hot`,
 the same command with three of the corners, sharing the machine with other
 runs, so their times are wall times. mode_leave at fast_hot was stopped before
-it finished and has no figure yet.
+it finished in that round and is in the table of the later version above.
