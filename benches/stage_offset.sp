@@ -19,7 +19,7 @@ alterparam corner_temp = $temp
 reset
 
 save v(outp) v(outn) v(vinp) v(vinn) v(xstage.p2) v(xstage.p2e) v(xstage.p1e)
-tran 0.1n 210n
+tran 0.2n 210n
 
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)

@@ -28,6 +28,14 @@ The 410 ns rows at 27 C are from
 from the shortened deck run the same way. The largest difference is 4 uV, and
 the sigma of the eight samples at 27 C is 0.856 mV in both runs.
 
+The run then moved from a 0.1 ns to a 0.2 ns step ceiling, which took its
+time points from 3158 to 2253. The first eight samples at 27 C read 1.40428,
+-0.231587, 1.22773, -0.356743, 0.0849583, -0.998916, 0.368221 and 1.00221 mV,
+against 1.40426, -0.23159, 1.22759, -0.356773, 0.0849536, -0.998925, 0.36817
+and 1.00232 mV at 0.1 ns (`signoff sim signoff/alpfold.toml stage_offset
+--corner tt --samples 8 --at temp=27` on both, the second from the CI run of
+the version with S10). The largest difference is 0.14 uV.
+
 ## Start-up step
 
 stage_startup ran with a 0.2 ns step ceiling for 3.5 us. With 0.4 ns the
