@@ -118,67 +118,66 @@ The switch sizes are `alp_tgate_loop` (NMOS 24 / 0.4 um, PMOS 54 / 0.2 um),
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, describes the stage for a designer who
-integrates it, with its plots, the headroom of the enhancer, the area and the
-model. The table here is the short form.
+The datasheet, `doc/datasheet.md`, describes the stage in its full setting for
+a designer who integrates it, with its plots, the headroom of the enhancer, the
+area and the model. The tables here are the short form.
 
 The OTA is drawn (`layout/alp_ota.py`, 9739 um2) and every stage figure below
 comes from the extracted OTA inside the stage; the switches, capacitors, bias,
-CMFB and clock generator are schematics with junction areas on every device
-and estimated wire loads. Each figure is from
-`signoff sim signoff/alpfold.toml BENCH --corner C` on this version (the
-offset with `--samples 30 --at temp=T`); `signoff run` runs the same benches
-and holds every row. The clock generator's figures are from its schematic.
-The fold-node switch S10 came in after the table was made. The stage_step and
-stage_loop figures at tt, the OTA rows and the clock rows at fast_cold were
-run again with it, and the other corners are still from before. At tt it moved
-no row by more than 0.21 ns, 0.9 V/us or 0.2 deg (`doc/notes/shock-recovery.md`).
+CMFB, clock generator and the controller's gates are schematics with junction
+areas on every device and estimated wire loads. Every figure below is from the
+`signoff run signoff/alpfold.toml` of CI (`.ci/run` on a clean clone of
+commit d9efa62), and each can be made again with
+`signoff sim signoff/alpfold.toml BENCH --corner C` (the offset with
+`--samples 30 --at temp=T`). The clock generator's figures are from its
+schematic.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| settling (ns) | 40 max | 25.36 | 29.34 | 25.97 | 21.88 | 23.99 | stage_step |
-| slew_rate (V/us) | 150 min | 213.9 | 179.1 | 182.3 | 232.6 | 201.2 | stage_step |
-| function (mV) | 4 max | 0.79 | 1.28 | 1.31 | 1.49 | 1.85 | stage_step |
-| supply_current (mA) | 1.3 max, tt only | 0.761 | 0.750 | 0.741 | 0.771 | 0.794 | stage_step |
+| settling (ns) | 40 max | 25.36 | 29.72 | 26.05 | 22.03 | 24.06 | stage_step |
+| slew_rate (V/us) | 150 min | 213.9 | 178.4 | 181.5 | 231.7 | 200.5 | stage_step |
+| function (mV) | 4 max | 0.79 | 1.20 | 1.25 | 1.43 | 1.80 | stage_step |
+| supply_current (mA) | 1.3 max, tt only | 0.761 | 0.753 | 0.744 | 0.774 | 0.798 | stage_step |
 | dc_gain (dB) | 60 min | 68.1 | 63.5 | 67.7 | 71.4 | 65.0 | ota_open |
-| phase_margin (deg) | 60 min | 67.9 | 68.1 | 64.3 | 65.2 | 64.3 | stage_loop |
-| hold_phase_margin (deg) | 60 min | 69.1 | 67.3 | 62.7 | 69.2 | 64.8 | stage_loop |
-| cmfb_phase_margin (deg) | 60 min | 104.5 | 105.9 | 104.9 | 104.7 | 105.5 | stage_loop |
-| startup (us) | 3 max | 0.90 | 1.20 | 1.70 | 1.20 | 2.00 | stage_startup |
+| phase_margin (deg) | 60 min | 67.9 | 67.9 | 64.1 | 65.0 | 64.1 | stage_loop |
+| hold_phase_margin (deg) | 60 min | 69.1 | 67.2 | 62.5 | 69.0 | 64.6 | stage_loop |
+| cmfb_phase_margin (deg) | 60 min | 104.5 | 105.3 | 104.6 | 104.3 | 104.9 | stage_loop |
+| startup (us) | 3 max | 1.00 | 1.20 | 1.50 | 1.20 | 2.00 | stage_startup |
 | clock_gap (ns) | 0.3 min | 0.636 | 1.105 | 0.928 | 0.369 | 0.484 | clkgen |
 | clamp_rest (mV), own row | 80 min | 161 | 136 | 273 | 175 | 93 | ota_open |
-| clock_nodes (mV), own row | 100 max | 90.7 | 80.6 | 89.9 | 95.8 | 81.7 | clkgen |
+| clock_nodes (mV), own row | 100 max | 90.7 | 80.7 | 90.3 | 95.8 | 81.7 | clkgen |
 | turn_off_order (ps), own row | 20 min | 127.6 | 249.8 | 248.9 | 71.2 | 84.2 | clkgen |
+| shock_function (mV), own row | 4 max | | 1.83 | | 2.56 | | stage_shock |
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| function_typical | 4 mV max | 1.85 mV at tt with the rail-to-rail packet (`doc/notes/shock-recovery.md`) | stage_sequence |
-| shock_function, own row | 4 mV max | 1.83 mV at slow_hot and 2.56 mV at fast_cold | stage_shock |
-| offset, 30 samples | 1.5 mV sigma max | 0.90 mV at tt, 27 C; 0.94 mV at tt, 125 C; 1.04 mV at fast_hot, 125 C, run outside CI | stage_offset |
+| function_typical | 4 mV max | 1.85 mV at tt, twelve samples with a rail-to-rail packet (`doc/notes/shock-recovery.md`) | stage_sequence |
+| offset, 30 samples | 1.5 mV sigma max | 1.06 mV at tt, 27 C; 1.09 mV at tt, 125 C | stage_offset |
 | noise (stretch) | 150 uV max | 123.6 uV at tt, a .noise estimate of p2 alone | stage_noise |
-| model_settling | 10 % max | 6.39 % at tt, model against the transistors of the same run | model |
+| model_settling | 10 % max | 6.68 % at tt, model against the transistors of the same run | model |
 | thd (stretch) | -60 dBc max | -60.46 dBc at tt, model | model |
 
 The offset row takes the worse of two readings of a zero sample, both divided
 by 1 + G: the output just before p2e falls and the held output late in p1
-(`doc/notes/held-offset.md`). The drawn OTA alone is signed off by
+(`doc/notes/held-offset.md`). Its sigma rose from 0.90 and 0.94 mV with the
+layout change of S10, because Magic lists the extracted fingers in a new order
+whenever the drawing changes, so each sample draws its mismatch differently
+(`doc/notes/shock-recovery.md`). The drawn OTA alone is signed off by
 `signoff run signoff/alpfold_ota.toml`: zero DRC errors, an LVS match and its
 gain row at every corner, SIGNOFF PASS.
 
-Outside CI: the crossings of the ranges are in `doc/crossings.md`, the
-steady-state check of the transient benches in `doc/steady-state.md`, and the
-over-range sequence at slow_hot and fast_cold in `doc/design_review.rst` (R1),
-and the model's harmonics against a short tone on the transistors in
-`doc/model-harmonics.md`.
+The shock rows hold the sample after a packet that takes each input to 40 mV
+from its rail (2.5 FS at 1.08 V, 3.1 FS at 1.32 V), followed by -FS. Without
+S10 that sample was 7.12 mV off at tt and 8.29 mV at fast_cold.
 
-`stage_step` at tt, 4.45 clock periods with the extracted OTA, took 129 s on
-one thread, extraction included, with seven other simulations on the machine.
-The last recorded run of the whole of CI (`.ci/run` on a clean clone of the
-commit before this paragraph changed, 8 cores, nothing else running) took
-30.2 minutes, just over its 30-minute aim: 24 for the stage's rows, 4.7 for its three
-planted faults, and the rest for the tests, the layout and the OTA's
-configuration. Both configurations ended in SIGNOFF PASS. The 60 runs of
-stage_offset take about 60 % of the simulation time.
+Outside CI: the crossings of the ranges are in `doc/crossings.md`, the
+steady-state check of the transient benches in `doc/steady-state.md`, the
+1.5 FS over-range sequence at slow_hot and fast_cold in
+`doc/design_review.rst` (R1), the rail-to-rail packet at the other supplies
+and with the other sign in `doc/notes/shock-recovery.md`, and the model's
+harmonics against a short tone on the transistors in `doc/model-harmonics.md`.
+The crossings, the steady-state check and the tone were run on earlier
+versions and have not been run again with the low-power bias and S10.
 
 ## Low-power setting
 
@@ -190,30 +189,39 @@ keeps the common-mode loop at fast_hot (`doc/notes/lp-common-mode-loop.md`).
 The switches, capacitors, CMFB and clock generator are the same in both
 settings, and reset selects the full setting. The benches hold `lp_bias` high
 with the kit's `sg13g2_tiehi` cell and start from the setting's own levels,
-`benches/lp_stage_levels.inc`.
+`benches/lp_stage_levels.inc`. Figures from the same CI run as above.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| lp_settling (ns) | 80 max | 49.98 | 57.67 | 56.31 | 42.65 | 49.35 | lp_stage_step |
-| lp_slew_rate (V/us) | 75 min | 115.4 | 97.5 | 91.8 | 124.9 | 111.2 | lp_stage_step |
-| lp_function (mV) | 4 max | 1.29 | 1.52 | 0.42 | 1.67 | 1.84 | lp_stage_step |
-| lp_supply_current (mA) | 0.42 max, tt only | 0.395 | | | | | lp_stage_step |
+| lp_settling (ns) | 80 max | 50.33 | 57.88 | 56.36 | 43.09 | 50.02 | lp_stage_step |
+| lp_slew_rate (V/us) | 75 min | 115.1 | 97.4 | 91.5 | 124.5 | 111.0 | lp_stage_step |
+| lp_function (mV) | 4 max | 1.23 | 1.44 | 0.36 | 1.61 | 1.78 | lp_stage_step |
+| lp_supply_current (mA) | 0.42 max, tt only | 0.396 | | | | | lp_stage_step |
 | lp_dc_gain (dB) | 60 min | 70.2 | 64.9 | 70.5 | 73.7 | 65.4 | lp_ota_open |
 | lp_clamp_rest (mV) | 80 min | 192 | 161 | 308 | 210 | 117 | lp_ota_open |
-| lp_phase_margin (deg) | 60 min | 67.5 | 67.1 | 65.9 | 64.7 | 62.8 | lp_stage_loop |
-| lp_hold_phase_margin (deg) | 60 min | 71.5 | 68.4 | 66.4 | 71.3 | 64.1 | lp_stage_loop |
+| lp_phase_margin (deg) | 60 min | 67.3 | 66.9 | 65.7 | 64.4 | 62.6 | lp_stage_loop |
+| lp_hold_phase_margin (deg) | 60 min | 71.4 | 68.2 | 66.3 | 71.1 | 64.0 | lp_stage_loop |
 | lp_cmfb_phase_margin (deg) | 60 min | 102.9 | 103.9 | 102.5 | 102.5 | 101.7 | lp_stage_loop |
+| mode_enter (mV), tt in CI | 4 max | 1.18 | 1.31 | 0.69 | 1.58 | 1.75 | mode_enter |
+| mode_leave (mV), tt in CI | 4 max | 1.21 | 1.48 | 0.59 | 1.56 | 1.81 | mode_leave |
 
-Each figure is from `signoff sim signoff/alpfold.toml BENCH --corner C` with
-the OTA extracted, as in the table above. `lp_stage_step` reads one rising and
-one falling full-scale step in 3.45 periods of 5 MHz, a period less than
-`stage_step`, and steps at most 0.2 ns, so it took 98 CPU-s at tt against
-102 for `stage_step`. `lp_stage_loop` took 18 and `lp_ota_open` 8 CPU-s at
-tt, extraction included. The split of MN1 and MN2 moved the full setting's
-figures slightly (`doc/notes/lp-bias-switch.md`), and the table above has the
-new figures. Against the version before the split, the supply current is
-3 uA higher, settling 0.02 to 0.05 ns longer and the common-mode margin 0.3 to
-0.6 deg lower at every corner.
+The mode rows hold every sample flagged valid within 4 mV of C1/C2 times its
+input, through one change with the controller's gates, each run starting from
+the stored levels of the setting it leaves. CI runs them at tt; the other four
+corners are from `make mode-corners` (`doc/notes/mode-controller.md`). The
+offset of the low-power setting over 30 samples is 1.05 mV sigma at 27 C and
+1.06 mV at 125 C (`make lp-offset`, `doc/notes/lp-offset.md`).
+
+`lp_stage_step` reads one rising and one falling full-scale step in 3.45
+periods of 5 MHz, a period less than `stage_step`, and steps at most 0.2 ns.
+The split of MN1 and MN2 moved the full setting's figures slightly
+(`doc/notes/lp-bias-switch.md`): against the version before it, the supply
+current is 3 uA higher, settling 0.02 to 0.05 ns longer and the common-mode
+margin 0.3 to 0.6 deg lower at every corner.
+
+## CI time
+
+CI_TIME_PLACEHOLDER
 
 ## Commands
 
@@ -236,9 +244,12 @@ make test     # measurement and rule-script tests, the layout and its own rule c
 `make test` runs `signoff run` whole on `signoff/alpfold.toml` (the stage)
 and `signoff/alpfold_ota.toml` (the drawn OTA), then prints `signoff/pending`.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
-off. `signoff/pending` still lists the mode controller with the mode change
-of the low-power setting, which is later work, and two rows where the kit's
-DRC deck misses part of a rule, for which `layout/check_rules.py` stands in.
+off. `signoff run signoff/alpfold.toml` ends in SIGNOFF OPEN, because
+`signoff/pending` still lists the controller's own checks (its logic bench,
+reset test, flow bench, slacks and planted fault) and the model's parameter
+set for the low-power setting, which are later work, besides two rows where the
+kit's DRC deck misses part of a rule, for which `layout/check_rules.py` stands
+in.
 
 The layout has targets of its own, which `make test` calls as well:
 
