@@ -43,3 +43,17 @@ start-up at fast_hot, the slowest corner, read 2.0001 us as before (the held
 samples are 100 ns apart, so the figure moves only by whole periods), and the
 run took 508 s instead of 625 s. The run keeps its 3.5 us, so a start-up up to
 the 3 us limit still reads as a figure.
+A 0.8 ns ceiling cut the time points of the start-up run only from 28820 to
+25488 at fast_hot, because the clock edges set the step, so it was not taken.
+The mode-change runs at a 0.2 ns ceiling were no faster to the eye either (a
+scratch run at tt had not ended after 9.5 minutes), and they stay at 0.1 ns.
+
+## Order of the runs
+
+signoff starts the runs in the order of the rows, the locked rows first, and
+the first CI run of the version with the controller showed what that costs.
+The mode-change runs, the longest single runs at 11 to 13 minutes on a loaded
+machine, were started last, 22 minutes into the stage's rows, and the stage's
+rows took 35 minutes (with six scratch runs of ours on the machine in the
+last three of them). Their rows now come first among our own rows, so they
+start as soon as the locked rows' runs are under way.
