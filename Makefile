@@ -4,6 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 JOBS ?= 3
+SHELL := bash
 LEVELS_FLAGS ?=
 
 .PHONY: stage test setup measure-tests layout rules layout-png logic signoff pending levels lp-offset steady crossings mode-corners model tone-check plots clean
@@ -34,8 +35,11 @@ layout-png: layout
 logic:
 	logic/build.sh
 
+# each configuration's wall time and the CPU time of all its runs, for the README's CI time
 signoff: layout logic
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; \
+	    TIMEFORMAT="== $$config: %R s wall, %U s user and %S s system CPU"; \
+	    time signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
