@@ -127,7 +127,7 @@ comes from the extracted OTA inside the stage; the switches, capacitors, bias,
 CMFB, clock generator and the controller's gates are schematics with junction
 areas on every device and estimated wire loads. Every figure below is from the
 `signoff run signoff/alpfold.toml` of CI (`.ci/run` on a clean clone of
-commit d9efa62), and each can be made again with
+commit b87781a), and each can be made again with
 `signoff sim signoff/alpfold.toml BENCH --corner C` (the offset with
 `--samples 30 --at temp=T`). The clock generator's figures are from its
 schematic.
@@ -221,7 +221,43 @@ margin 0.3 to 0.6 deg lower at every corner.
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+One clean-clone `.ci/run` of commit b87781a on this 8-core machine, with
+nothing else running, printed `make test: 1638.475 s wall, 9677.763 s user
+and 54.194 s system CPU`: 27.3 minutes, and 162 CPU-minutes summed over
+every process. Of these, `signoff run signoff/alpfold.toml` took 1518 s wall
+and 9558 s CPU, `signoff run signoff/alpfold_ota.toml` 19 s and 50 s; the
+Makefile prints both lines. The clean-clone run of the version before the
+low-power setting took 30.6 minutes.
+
+The stage's simulations before the model and the faults came to 139
+CPU-minutes, against 170 for the version before. These figures are the CPU
+time of each ngspice run, read from `/proc/PID/stat` every 2 s during the
+same CI run by a poller outside the project, so each run's figure may be up
+to 2 s short:
+
+| bench | runs | CPU-minutes | before |
+|---|---|---|---|
+| stage_startup | 5 | 48.3 | 52 |
+| stage_offset | 60 | 43.9 | 99 |
+| mode_enter, mode_leave | 2 | 16.9 | new |
+| stage_step | 5 | 8.4 | 9 |
+| lp_stage_step | 5 | 6.8 | new |
+| stage_sequence | 1 | 4.8 | 5 |
+| clkgen | 5 | 3.8 | 4 |
+| stage_shock | 2 | 3.3 | new |
+| stage_loop, lp_stage_loop, ota_open, lp_ota_open, stage_noise | 21 | 2.8 | |
+| all | 106 | 139.0 | 170 |
+
+The model bench took 2.8 CPU-minutes, the three faults 10.7 and the OTA's
+configuration 0.4. The offset runs are two periods from stored levels at a
+0.2 ns step ceiling and the start-up run steps at most 0.4 ns
+(`doc/notes/ci-time.md`). The longest runs set the wall time. Counted from the
+start of the CI run, the stage's runs start at 1.7 minutes; the five
+start-up runs (about 10 minutes each) start at 8.7, since signoff starts
+runs in the order of the locked rows; the two mode changes (8.3 and 8.6
+minutes) start when workers free at 12.9 and end at 21.5; the faults run
+from 22.8 to 27.0. On a machine with fewer cores the 162 CPU-minutes
+set the time: about 81 minutes on two.
 
 ## Commands
 
