@@ -31,7 +31,7 @@ alterparam corner_temp = $temp
 reset
 
 save v(outp) v(outn) v(vinp) v(vinn) v(xstage.xcore.p2) v(xstage.xcore.p1e) v(valid)
-tran 0.1n 1702n
+tran 0.2n 1702n
 
 let vod = v(outp) - v(outn)
 let vid = v(vinp) - v(vinn)

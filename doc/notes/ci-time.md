@@ -45,8 +45,27 @@ run took 508 s instead of 625 s. The run keeps its 3.5 us, so a start-up up to
 the 3 us limit still reads as a figure.
 A 0.8 ns ceiling cut the time points of the start-up run only from 28820 to
 25488 at fast_hot, because the clock edges set the step, so it was not taken.
-The mode-change runs at a 0.2 ns ceiling were no faster to the eye either (a
-scratch run at tt had not ended after 9.5 minutes), and they stay at 0.1 ns.
+
+## Mode-change step
+
+A first look at the mode-change runs with a 0.2 ns ceiling, on a loaded
+machine, showed no gain (a scratch run at tt had not ended after 9.5
+minutes). Timed on a quiet machine, two runs side by side, with
+`signoff sim signoff/alpfold.toml mode_enter --corner tt` and the same for
+mode_leave:
+
+| run | ceiling | time points | CPU | worst_error_mv |
+|---|---|---|---|---|
+| mode_enter | 0.1 ns | 23170 | 564 s | 1.1796 |
+| mode_enter | 0.2 ns | 16111 | 415 s | 1.1765 |
+| mode_leave | 0.1 ns | 24179 | 586 s | 1.2140 |
+| mode_leave | 0.2 ns | 16616 | 417 s | 1.2121 |
+
+The figures move by 3 uV and 2 uV, and the runs take 27 % less, so both
+now step at most 0.2 ns. They are the longest runs after the start-up runs
+and start late in the stage's runs, so this shortens CI's wall time too.
+The four other corners in `doc/notes/mode-controller.md` were run at 0.1 ns
+and were not run again.
 
 ## Order of the runs
 

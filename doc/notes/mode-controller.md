@@ -139,7 +139,9 @@ extracted) gave:
 
 Every sample flagged valid is within 4 mV at the four corners, with 2 valid
 samples before and after each change and 8 blanked. The tt figures of this
-version come from CI (the README).
+version come from CI (the README). These runs stepped at most 0.1 ns.
+The benches now step at most 0.2 ns, which moved the tt figures by 3 uV
+and 2 uV (`ci-time.md`); the four corners were not run again.
 
 `make mode-corners` runs both benches at the four corners that CI leaves out.
 The slow_cold, fast_cold and fast_hot rows above come from
