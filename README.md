@@ -127,7 +127,7 @@ comes from the extracted OTA inside the stage; the switches, capacitors, bias,
 CMFB, clock generator and the controller's gates are schematics with junction
 areas on every device and estimated wire loads. Every figure below is from the
 `signoff run signoff/alpfold.toml` of CI (`.ci/run` on a clean clone of
-commit b87781a), and each can be made again with
+commit 7c5bf98), and each can be made again with
 `signoff sim signoff/alpfold.toml BENCH --corner C` (the offset with
 `--samples 30 --at temp=T`). The clock generator's figures are from its
 schematic.
@@ -221,43 +221,46 @@ margin 0.3 to 0.6 deg lower at every corner.
 
 ## CI time
 
-One clean-clone `.ci/run` of commit b87781a on this 8-core machine, with
-nothing else running, printed `make test: 1638.475 s wall, 9677.763 s user
-and 54.194 s system CPU`: 27.3 minutes, and 162 CPU-minutes summed over
-every process. Of these, `signoff run signoff/alpfold.toml` took 1518 s wall
-and 9558 s CPU, `signoff run signoff/alpfold_ota.toml` 19 s and 50 s; the
-Makefile prints both lines. The clean-clone run of the version before the
-low-power setting took 30.6 minutes.
+One clean-clone `.ci/run` of commit 7c5bf98 on this 8-core machine, with
+nothing else running, printed `make test: 1607.743 s wall, 9798.762 s user
+and 48.635 s system CPU`: 26.8 minutes, and 164 CPU-minutes summed over
+every process. Of these, `signoff run signoff/alpfold.toml` took 1493 s wall
+and 9679 s CPU, `signoff run signoff/alpfold_ota.toml` 18 s and 44 s; the
+Makefile prints both lines. Two runs just before it, of b87781a and
+9bba0b2 (the same benches with the mode changes at a 0.1 ns step ceiling),
+took 1638 s and 1728 s wall and 162 and 166 CPU-minutes, so the wall time of
+one run moves by a few percent on this machine. The clean-clone run of the
+version before the low-power setting took 30.6 minutes.
 
-The stage's simulations before the model and the faults came to 139
-CPU-minutes, against 170 for the version before. These figures are the CPU
-time of each ngspice run, read from `/proc/PID/stat` every 2 s during the
-same CI run by a poller outside the project, so each run's figure may be up
-to 2 s short:
+The stage's simulations before the model and the faults came to 142
+CPU-minutes in the run of 7c5bf98, against 170 for the version before. These
+figures are the CPU time of each ngspice run, read from `/proc/PID/stat`
+every 2 s during that CI run by a poller outside the project, so each run's
+figure may be up to 2 s short:
 
 | bench | runs | CPU-minutes | before |
 |---|---|---|---|
-| stage_startup | 5 | 48.3 | 52 |
-| stage_offset | 60 | 43.9 | 99 |
-| mode_enter, mode_leave | 2 | 16.9 | new |
-| stage_step | 5 | 8.4 | 9 |
-| lp_stage_step | 5 | 6.8 | new |
-| stage_sequence | 1 | 4.8 | 5 |
-| clkgen | 5 | 3.8 | 4 |
-| stage_shock | 2 | 3.3 | new |
+| stage_startup | 5 | 49.6 | 52 |
+| stage_offset | 60 | 44.3 | 99 |
+| mode_enter, mode_leave | 2 | 16.7 | new |
+| stage_step | 5 | 9.0 | 9 |
+| lp_stage_step | 5 | 7.2 | new |
+| stage_sequence | 1 | 5.0 | 5 |
+| clkgen | 5 | 4.1 | 4 |
+| stage_shock | 2 | 3.5 | new |
 | stage_loop, lp_stage_loop, ota_open, lp_ota_open, stage_noise | 21 | 2.8 | |
-| all | 106 | 139.0 | 170 |
+| all | 106 | 142.2 | 170 |
 
-The model bench took 2.8 CPU-minutes, the three faults 10.7 and the OTA's
-configuration 0.4. The offset runs are two periods from stored levels at a
-0.2 ns step ceiling and the start-up run steps at most 0.4 ns
-(`doc/notes/ci-time.md`). The longest runs set the wall time. Counted from the
-start of the CI run, the stage's runs start at 1.7 minutes; the five
-start-up runs (about 10 minutes each) start at 8.7, since signoff starts
-runs in the order of the locked rows; the two mode changes (8.3 and 8.6
-minutes) start when workers free at 12.9 and end at 21.5; the faults run
-from 22.8 to 27.0. On a machine with fewer cores the 162 CPU-minutes
-set the time: about 81 minutes on two.
+The model bench took 3.0 CPU-minutes, the three faults 11.2 and the OTA's
+configuration 0.3. The offset runs are two periods from stored levels at a
+0.2 ns step ceiling, the start-up run steps at most 0.4 ns and the mode
+changes 0.2 ns (`doc/notes/ci-time.md`). The longest runs set the wall time.
+Counted from the start of the CI run, the stage's runs start at 1.7
+minutes; the five start-up runs (about 10 minutes each) start at 8.7, since
+signoff starts runs in the order of the locked rows; the two mode changes
+(about 8.4 minutes each on the loaded machine) start when workers free at
+13.2 and end at 22.0; the faults run from 22.0 to 26.5. On a machine with
+fewer cores the 164 CPU-minutes set the time: about 82 minutes on two.
 
 ## Commands
 
