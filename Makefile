@@ -66,7 +66,7 @@ MODE_CORNERS := slow_hot,slow_cold,fast_cold,fast_hot
 mode-corners: setup layout logic
 	signoff sim -j $(JOBS) signoff/alpfold.toml mode_enter mode_leave --corner $(MODE_CORNERS) --out build/mode_corners
 
-# offset of the low-power setting over 30 samples, doc/low-power-offset.md
+# offset of the low-power setting over 30 samples, doc/notes/lp-offset.md
 lp-offset: setup layout
 	signoff sim -j $(JOBS) benches/long.toml lp_stage_offset --corner tt --samples 30 --at temp=27 --out build/lp_offset/27C
 	signoff sim -j $(JOBS) benches/long.toml lp_stage_offset --corner tt --samples 30 --at temp=125 --out build/lp_offset/125C

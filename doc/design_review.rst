@@ -379,9 +379,9 @@ below are from the built setting, extracted OTA.
        of the vbn branch, so M9b and M10b carry nearly all of Ic. The loop
        gain at fast_hot is 3.43 at 7.7 deg
        (``doc/notes/lp-common-mode-loop.md``).
-     - lp_stage_loop at every corner: lp_phase_margin 62.8 to 67.5 deg,
-       lp_hold_phase_margin 64.1 to 71.5 deg, lp_cmfb_phase_margin 101.7 to
-       103.9 deg
+     - lp_stage_loop at every corner in the CI run of 7c5bf98:
+       lp_phase_margin 62.6 to 67.3 deg, lp_hold_phase_margin 64.0 to
+       71.4 deg, lp_cmfb_phase_margin 101.7 to 103.9 deg
    * - L2
      - One mode-change run from reset through both changes needs about 29
        periods at 10 MHz and 15 at 5 MHz, 19 to 25 CPU-minutes, and the
@@ -392,7 +392,9 @@ below are from the built setting, extracted OTA.
        ``.ic``. Every other bench holds ``lp_bias`` with a tie cell. A
        blanking count of 8 (``doc/notes/mode-controller.md``) keeps each run
        to 1.6 or 1.7 us.
-     - mode_enter 621 CPU-s and mode_leave 672 CPU-s at tt
+     - mode_enter 415 CPU-s and mode_leave 417 CPU-s at tt on a quiet
+       machine at the 0.2 ns step (``doc/notes/ci-time.md``), 8.3 and 8.4
+       CPU-minutes in the CI run of 7c5bf98 beside seven other runs
    * - L3
      - If ``lp`` falls and the clock returns to 10 MHz at the same edge, the
        samples before ``lp_bias`` changes are amplified at half current in a

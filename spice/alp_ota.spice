@@ -65,6 +65,6 @@ XMa10 k2 p2 vss vss sg13_lv_nmos w=36u l=0.3u ng=12 as=7.29p ad=7.29p ps=43.86u 
 * It closes with S9 and opens after it, so the fold nodes are level when x is
 * released after a clipped hold. The drain is the middle strip of the two
 * fingers and the source the two end strips, as drawn.
-XM19 n1 balb n2 vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+XM19 n1 balb n2 vdd sg13_lv_pmos w=14u l=0.2u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ PMOS alone, the fold nodes sit 0.09 to 0.25 V under vdd; 14 um left 2.52 mV after the packet at fast_cold (7 um 3.27, 28 um 2.08 for twice the p0b load); L as the PMOS halves of the loop switches
 
 .ends alp_ota

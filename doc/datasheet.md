@@ -96,26 +96,22 @@ The switch table with sizes is in the README.
 
 Binding rows of the specification. Every stage figure is **extracted**; dc_gain
 and the OTA's own figures come from the OTA bench with the extracted OTA as
-well. Each is from `signoff sim signoff/alpfold.toml BENCH --corner C`, and the
-same benches run in `signoff run` (CI).
+well. All are from the `signoff run signoff/alpfold.toml` of CI on a clean
+clone of commit 7c5bf98, and each can be made again with
+`signoff sim signoff/alpfold.toml BENCH --corner C`.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
-| settling (ns) | 40 max | 25.36 | 29.34 | 25.97 | 21.88 | 23.99 | stage_step |
-| slew rate, worse edge (V/us) | 150 min | 213.9 | 179.1 | 182.3 | 232.6 | 201.2 | stage_step |
-| held error of a full-scale step (mV) | 4 max | 0.79 | 1.28 | 1.31 | 1.49 | 1.85 | stage_step |
-| supply current (mA) | 1.3 max at tt | 0.761 | 0.750 | 0.741 | 0.771 | 0.794 | stage_step |
+| settling (ns) | 40 max | 25.36 | 29.72 | 26.05 | 22.03 | 24.06 | stage_step |
+| slew rate, worse edge (V/us) | 150 min | 213.9 | 178.4 | 181.5 | 231.7 | 200.5 | stage_step |
+| held error of a full-scale step (mV) | 4 max | 0.79 | 1.20 | 1.25 | 1.43 | 1.80 | stage_step |
+| supply current (mA) | 1.3 max at tt | 0.761 | 0.753 | 0.744 | 0.774 | 0.798 | stage_step |
 | open-loop DC gain (dB) | 60 min | 68.1 | 63.5 | 67.7 | 71.4 | 65.0 | ota_open |
-| phase margin, amplification (deg) | 60 min | 67.9 | 68.1 | 64.3 | 65.2 | 64.3 | stage_loop |
-| phase margin, hold (deg) | 60 min | 69.1 | 67.3 | 62.7 | 69.2 | 64.8 | stage_loop |
-| phase margin, common mode (deg) | 60 min | 104.5 | 105.9 | 104.9 | 104.7 | 105.5 | stage_loop |
-| start-up (us) | 3 max | 0.90 | 1.20 | 1.70 | 1.20 | 2.00 | stage_startup |
+| phase margin, amplification (deg) | 60 min | 67.9 | 67.9 | 64.1 | 65.0 | 64.1 | stage_loop |
+| phase margin, hold (deg) | 60 min | 69.1 | 67.2 | 62.5 | 69.0 | 64.6 | stage_loop |
+| phase margin, common mode (deg) | 60 min | 104.5 | 105.3 | 104.6 | 104.3 | 104.9 | stage_loop |
+| start-up (us) | 3 max | 1.00 | 1.20 | 1.50 | 1.20 | 2.00 | stage_startup |
 | clock gap (ns), schematic | 0.3 min | 0.636 | 1.105 | 0.928 | 0.369 | 0.484 | clkgen |
-
-The tt column of stage_step and stage_loop, the gain and the clock gap at
-fast_cold were run again with S10 in place. The other corners are from
-before it, and at tt S10 moved no row by more than 0.21 ns, 0.9 V/us or
-0.2 deg.
 
 Over mismatch, 30 fixed-seed samples, the offset referred to the OTA input is
 the worse of two readings of a zero sample (the output just before p2e falls,
@@ -123,9 +119,14 @@ and the held output late in p1), each divided by 1 + G:
 
 | run | sigma | limit | command |
 |---|---|---|---|
-| tt, 27 C | 0.90 mV | 1.5 mV | `signoff sim signoff/alpfold.toml stage_offset --corner tt --samples 30` |
-| tt, 125 C | 0.94 mV | 1.5 mV | the same with `--at temp=125` |
-| fast_hot, 125 C (outside CI) | 1.04 mV | none | `--corner fast_hot --samples 30 --at temp=125` |
+| tt, 27 C | 1.06 mV | 1.5 mV | `signoff sim signoff/alpfold.toml stage_offset --corner tt --samples 30`, and CI |
+| tt, 125 C | 1.09 mV | 1.5 mV | the same with `--at temp=125`, and CI |
+| fast_hot, 125 C (outside CI, the version before S10) | 1.04 mV | none | `--corner fast_hot --samples 30 --at temp=125` |
+
+The tt sigmas were 0.90 and 0.94 mV before S10 was drawn: Magic lists the
+extracted fingers in a new order whenever the drawing changes, so each sample
+draws its mismatch differently (`notes/shock-recovery.md`). The fast_hot run
+has not been made again.
 
 With a 1.5 FS packet, the 12-sample pattern of stage_sequence held every
 counted sample within 1.02 mV at tt, 1.74 mV at slow_hot and 1.59 mV at
@@ -138,7 +139,7 @@ with it (extracted):
 | stage_sequence, worst counted sample | 1.85 mV | | | 4 mV |
 | stage_shock, worse of the two samples after the packet | 1.85 mV | 1.83 mV | 2.56 mV | 4 mV |
 
-Both come from `signoff sim signoff/alpfold.toml BENCH --corner C`.
+Both come from the same CI run, and from `signoff sim signoff/alpfold.toml BENCH --corner C`.
 
 ![offset spread](offset_spread.png)
 
@@ -159,7 +160,8 @@ folding of wideband noise by the sampling are not in it. The stretch limit is
 ![step response](step_response.png)
 
 The step plot shows the transistor stage (extracted) and the model from the
-same model bench run. The loop gain is from `stage_loop` at tt.
+same model bench run, and the loop gain is from `stage_loop` at tt, both in
+the CI run of commit 7c5bf98, as is the offset plot above.
 
 ![loop gain](loop_gain.png)
 
@@ -230,16 +232,17 @@ through R_SOURCE + R_S1(level), and the sample is taken when p1e falls.
 
 The model bench (`model` in `signoff/alpfold.toml`, a command bench that lists
 the OTA as its cell) runs the block decks at the corner with the extracted OTA
-and writes the parameters. The figures below are from its run at tt on this
-version (`make model`, which runs `signoff sim signoff/alpfold.toml model
---corner tt`); CI runs the same bench.
+and writes the parameters. The figures below are from its run at tt in the
+`signoff run signoff/alpfold.toml` of CI on a clean clone of commit 7c5bf98;
+`make model` runs the same bench alone (`signoff sim signoff/alpfold.toml
+model --corner tt`).
 
 | parameter | tt value | from |
 |---|---|---|
 | F(VID), the OTA's output current with the enhancer | 1.06 mA at 0.4 V | ota_iv, DC sweep with the outputs held at vcmo |
 | GM | 3438 uS | ota_iv, slope at zero |
 | A(vo) | 68.1 dB at 0, 66.1 dB at -0.4 V | ota_swing |
-| TAU_P (one pole) | pole at 96.1 MHz | ota_open, phase at unity gain |
+| TAU_P (one pole) | pole at 95.0 MHz | ota_open, phase at unity gain |
 | VOS | 0 (nominal run) | ota_open |
 | CX, CO | 1570 fF, 264 fF | ota_iv (AC, the OTA input and the switches on x) with the wiring of alp_sc; ota_open |
 | R_S1(level) | 288 ohm at vdd/2 | tgate_ron |
@@ -248,9 +251,9 @@ version (`make model`, which runs `signoff sim signoff/alpfold.toml model
 
 | figure | model, Icarus | model, Verilator | transistors (extracted) |
 |---|---|---|---|
-| settling (ns) | 23.52 | 23.52 | 25.13 |
-| slew rate (V/us) | 229.6 | 229.6 | 214.7 |
-| settling against the transistors (%), limit 10 | 6.39 | 6.39 | |
+| settling (ns) | 23.66 | 23.66 | 25.36 |
+| slew rate (V/us) | 228.8 | 228.8 | 213.9 |
+| settling against the transistors (%), limit 10 | 6.68 | 6.68 | |
 | THD, 0.8 Vpp at 4.971 MHz, 1024 samples (dBc), stretch limit -60 | -60.46 | -60.46 | |
 
 The two simulators write the same records. The model slews about 7 % faster

@@ -13,8 +13,9 @@ from the setting's stored levels, then 0.2 V).
 
 Both are from `make lp-offset JOBS=4` (two `signoff sim benches/long.toml
 lp_stage_offset --corner tt --samples 30 --at temp=T` runs), extracted OTA with
-S10, on the version whose levels were made again after S10. The sigma is about
-15 % above the full setting's, since the pair runs at half its current.
+S10, on the version whose levels were made again after S10. The full
+setting's sigma on the same layout is 1.06 mV at 27 C and 1.09 mV at 125 C
+(CI run of 7c5bf98), so halving the currents left it about where it was.
 
 As in the full setting, the run counts its first sample. A scratch copy with two
 zero samples before the known one (610 ns) gave 1.3953, -0.2273, 1.1440 and

@@ -140,4 +140,6 @@ Note that the samples cannot be compared with a run on the layout without
 M19. Magic lists the extracted fingers in a new order whenever the drawing
 changes, so a sample number no longer gives each finger the same draw. On
 the layout just before M19 the same command gave -0.780, 1.240 and 0.706 mV
-at 27 C. The 30-sample offset row has to be run again on this layout.
+at 27 C. The 30-sample offset row, run again on this layout in CI (clean
+clone of 7c5bf98), reads 1.06 mV sigma at 27 C and 1.09 mV at 125 C, against
+0.90 and 0.94 mV on the layout before M19.
