@@ -21,6 +21,7 @@ SHOCK_PACKET = 0.8
 ZERO_INPUT = 1e-3
 KNOWN_INPUT = 50e-3
 P2E_LEAD = 0.2e-9  # reading before an early phase falls
+INPUT_LEAD = 0.5e-9  # a sample's input is read this long before p1e crosses mid-rail, before S3 opens
 STARTUP_ERROR = 4e-3
 STARTUP_COMMON_MODE = 20e-3
 MIN_MODE_SAMPLES = 2  # samples flagged valid on each side of a mode change
@@ -172,8 +173,10 @@ def stage_samples(time, vid, p2, p1e, vdd):
     sample_times = crossings(time, p1e, vdd / 2, -1)
     samples = []
     for rise, fall in intervals:
+        # The sample's input is read while p1 still tracks it, before S3 starts to open: S3's channel
+        # charge kicks the pins through C1, S1 and the sensor's resistance around the p1e crossing
         earlier = sample_times[sample_times < rise]
-        sampled_vid = value_at(time, vid, earlier[-1]) if earlier.size else None
+        sampled_vid = value_at(time, vid, earlier[-1] - INPUT_LEAD) if earlier.size else None
 
         # The held output is read where the next stage samples it, just before p1e falls, since
         # after p1 opens nothing holds the output

@@ -304,6 +304,31 @@ def test_final_error_reads_before_p1_opens():
     assert count == len(ERROR_INPUTS) - 2
 
 
+@pytest.mark.parametrize("errors, direction, worst", [
+    ([50e-3, 1e-3, 3e-3, -1.5e-3, 0.5e-3, -2e-3, 1e-3, 40e-3], -1, 3.0),
+    ([50e-3, 1e-3, 1.5e-3, -0.5e-3, 2e-3, -3.2e-3, 1e-3, 40e-3], +1, 3.2),
+])
+def test_final_error_reads_input_before_s3_opens(errors, direction, worst):
+    # S3 opening on p1e's falling edge kicks the pins by 1 mV for 0.3 ns, across the mid-rail crossing
+    # at 47.25 ns, short of the settled input (-1) or beyond it (+1); the error counts against the settled input
+    start, stop = 47.0, 47.3
+    knots = [n * PERIOD + offset * NS for n in range(len(ERROR_INPUTS)) for offset in (start, start + 0.05, stop,
+                                                                                       stop + 0.05)]
+    time, clock = stage_record(len(ERROR_INPUTS), knots=knots)
+    vid = input_steps(time, ERROR_INPUTS)
+    for n, value in enumerate(ERROR_INPUTS):
+        base = n * PERIOD
+        vid += direction * np.sign(value) * np.interp(
+            time, [base + start * NS, base + (start + 0.05) * NS, base + stop * NS, base + (stop + 0.05) * NS],
+            [0, 1e-3, 1e-3, 0])
+    held_values = [value + error for value, error in zip(ERROR_INPUTS, errors)]
+    vod = held_output(time, held_values, held_values)
+
+    error, count = measure.final_error(time, vod, vid, clock["p2"], clock["p1e"], VDD)
+    assert error == pytest.approx(worst, rel=1e-6)
+    assert count == len(ERROR_INPUTS) - 2
+
+
 def test_final_error_skips_interval_without_sampled_input():
     errors = [50e-3, 30e-3, 3e-3, -1.5e-3, 0.5e-3, -2e-3, 1e-3, 40e-3]
     time, clock = stage_record(len(ERROR_INPUTS), skip_p1e=(0, 1))

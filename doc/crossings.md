@@ -58,6 +58,9 @@ The tightest figures are those of slow_cold itself: the hold margin
 aim 60 mV, see `doc/notes/output-common-mode-step.md`). With the passives at
 their best case at slow_hot's supply and temperature the gain at +-0.4 V is
 55.1 dB, the same as at slow_hot, and the function error stays at 1.36 mV.
+The function figures here read each sample's input at the p1e crossing,
+where S3's turn-off kicks the pins; `benches/measure.py` now reads it 0.5 ns
+earlier.
 
 ## Not run
 

@@ -108,7 +108,9 @@ compared figure is within its aim, so the CI bench needs no more periods.
 | fast_hot | bias_dip_mv | 7.338 | 7.334 | +0.00399 |  |  |
 
 The largest difference is in cm_excursion_mv at slow_cold, 0.7 mV of 118 mV,
-and every final error agrees within 6 uV.
+and every final error agrees within 6 uV. The final errors here read each
+sample's input at the p1e crossing, where S3's turn-off kicks the pins;
+`benches/measure.py` now reads it 0.5 ns earlier.
 
 CPU time of each run, as `benches/steady.py` took it from the operating system
 (user and system time of `signoff sim` and the ngspice run under it, extraction
