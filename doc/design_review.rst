@@ -299,6 +299,7 @@ each. Figures are from the design as committed, extracted OTA.
      - stage_sequence (function_typical) at tt in CI; at slow_hot and
        fast_cold outside CI, 1.74 mV and 1.59 mV
        worst error against 4 mV, with the sample after the packet counted
+       and the input read at the p1e crossing
        (``signoff sim -j 1 signoff/alpfold.toml stage_sequence --corner C``)
    * - R2
      - The channel-charge mismatch of S4 and S5 opening, S8 opening and S7
@@ -306,8 +307,9 @@ each. Figures are from the design as committed, extracted OTA.
      - degrades offset margin
      - S7 at the reference size, S4 and S5 at half the loop size (chosen for
        the step on x, ``doc/notes/switch-step-on-x.md``), C3 at 0.375 pF.
-     - stage_offset, 30 samples: 0.90 mV sigma at tt and 27 C,
-       0.94 mV at 125 C (in CI), 1.04 mV at fast_hot and 125 C (outside CI)
+     - stage_offset, 30 samples: 1.06 mV sigma at tt and 27 C,
+       1.09 mV at 125 C (CI run of 1826a2c), 1.04 mV at fast_hot and 125 C
+       (outside CI, before S10)
    * - R3
      - A skew of 25 to 60 ps does not by itself make the NMOS half open
        first, because each half turns off at its own level of its ramp
@@ -402,7 +404,8 @@ below are from the built setting, extracted OTA.
      - breaks the held error at the slow corners
      - Leaving the low-power setting, ``lp`` falls first and the clock
        returns to 10 MHz only after ``valid`` has fallen.
-     - mode_leave follows that order, row mode_leave (4 mV): 1.28 mV at tt
+     - mode_leave follows that order, row mode_leave (4 mV): 0.65 mV at tt
+       (CI run of 1826a2c)
    * - L4
      - ``rst_n`` asserted late in p1 would clear ``valid`` inside the next
        stage's sample, and asserted in p2 it switches the bias during the
@@ -416,9 +419,10 @@ Review of the built stage
 -------------------------
 
 The stage as landed was reviewed by one fresh reviewer, who ran single benches
-on the extracted OTA, and its layout by a second. G1 is repaired here. G2 and
-K1 to K5 are left for the next piece of work, which revisits the OTA layout and
-the datasheet once the sizes of both settings stand.
+on the extracted OTA, and its layout by a second. G3, a fault in the
+measurement, was found later. G1 and G3 are repaired here. G2 and K1 to K5
+are left for the next piece of work, which revisits the OTA layout and the
+datasheet once the sizes of both settings stand.
 
 .. list-table::
    :header-rows: 1
@@ -442,8 +446,8 @@ the datasheet once the sizes of both settings stand.
        would take the 0.8 V step out of every p2. The change had its own
        review (S1 to S6 below).
      - stage_sequence with the rail-to-rail packet (function_typical) at tt,
-       1.85 mV; own row shock_function on stage_shock at slow_hot 1.83 mV and
-       fast_cold 2.56 mV, all in CI
+       1.60 mV; own row shock_function on stage_shock at slow_hot 1.88 mV and
+       fast_cold 1.57 mV, all in the CI run of 1826a2c
    * - G2
      - When S8 opens, C3 freezes kT/C of about 148 uV differential at 27 C,
        which the hold loop moves onto the held output, against the 123.6 uV
@@ -451,6 +455,12 @@ the datasheet once the sizes of both settings stand.
      - a datasheet figure without its largest term
      - The datasheet gives the held-output noise beside the p2 figure.
      - not built yet: the datasheet of the next piece
+   * - G3
+     - Held errors read the input at the p1e crossing, in S3's turn-off
+       kick: fast_cold's function read 1.43 mV, not 0.43 mV.
+     - worst figures up to 16 % low
+     - Input read 0.5 ns earlier.
+     - ``tests/test_measure.py``; CI run of 1826a2c
    * - K1
      - The extracted netlist puts about 91 um2 of junction more on n1 and n2
        than their drawn strips.
@@ -528,8 +538,8 @@ column are from the built switch, drawn and extracted OTA.
      - Runs on the built switch, outside CI.
      - stage_shock: fast_hot at 1.08 V 2.31 mV, slow_cold at 1.32 V
        1.68 mV, the packet of the other sign 1.91 mV at tt and 2.64 mV at
-       fast_cold, each from a scratch copy or ``--at vdd``
-       (``doc/notes/shock-recovery.md``). The low-power setting was not run,
+       fast_cold, each from a scratch copy or ``--at vdd``, the input read
+       at the p1e crossing (``doc/notes/shock-recovery.md``). The low-power setting was not run,
        because stage_shock is timed for the 10 MHz clock.
    * - S4
      - The plan's offset seeds were said to be at 27 C only while the table

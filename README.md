@@ -127,7 +127,7 @@ comes from the extracted OTA inside the stage; the switches, capacitors, bias,
 CMFB, clock generator and the controller's gates are schematics with junction
 areas on every device and estimated wire loads. Every figure below is from the
 `signoff run signoff/alpfold.toml` of CI (`.ci/run` on a clean clone of
-commit 7c5bf98), and each can be made again with
+commit 1826a2c), and each can be made again with
 `signoff sim signoff/alpfold.toml BENCH --corner C` (the offset with
 `--samples 30 --at temp=T`). The clock generator's figures are from its
 schematic.
@@ -136,7 +136,7 @@ schematic.
 |---|---|---|---|---|---|---|---|
 | settling (ns) | 40 max | 25.36 | 29.72 | 26.05 | 22.03 | 24.06 | stage_step |
 | slew_rate (V/us) | 150 min | 213.9 | 178.4 | 181.5 | 231.7 | 200.5 | stage_step |
-| function (mV) | 4 max | 0.79 | 1.20 | 1.25 | 1.43 | 1.80 | stage_step |
+| function (mV) | 4 max | 0.55 | 1.25 | 0.93 | 0.43 | 2.05 | stage_step |
 | supply_current (mA) | 1.3 max, tt only | 0.761 | 0.753 | 0.744 | 0.774 | 0.798 | stage_step |
 | dc_gain (dB) | 60 min | 68.1 | 63.5 | 67.7 | 71.4 | 65.0 | ota_open |
 | phase_margin (deg) | 60 min | 67.9 | 67.9 | 64.1 | 65.0 | 64.1 | stage_loop |
@@ -147,15 +147,20 @@ schematic.
 | clamp_rest (mV), own row | 80 min | 161 | 136 | 273 | 175 | 93 | ota_open |
 | clock_nodes (mV), own row | 100 max | 90.7 | 80.7 | 90.3 | 95.8 | 81.7 | clkgen |
 | turn_off_order (ps), own row | 20 min | 127.6 | 249.8 | 248.9 | 71.2 | 84.2 | clkgen |
-| shock_function (mV), own row | 4 max | | 1.83 | | 2.56 | | stage_shock |
+| shock_function (mV), own row | 4 max | | 1.88 | | 1.57 | | stage_shock |
 
 | row | limit | figure | bench |
 |---|---|---|---|
-| function_typical | 4 mV max | 1.85 mV at tt, twelve samples with a rail-to-rail packet (`doc/notes/shock-recovery.md`) | stage_sequence |
+| function_typical | 4 mV max | 1.60 mV at tt, twelve samples with a rail-to-rail packet (`doc/notes/shock-recovery.md`) | stage_sequence |
 | offset, 30 samples | 1.5 mV sigma max | 1.06 mV at tt, 27 C; 1.09 mV at tt, 125 C | stage_offset |
 | noise (stretch) | 150 uV max | 123.6 uV at tt, a .noise estimate of p2 alone | stage_noise |
 | model_settling | 10 % max | 6.68 % at tt, model against the transistors of the same run | model |
 | thd (stretch) | -60 dBc max | -60.46 dBc at tt, model | model |
+
+The held-error rows (function, shock_function, function_typical, and
+lp_function and the mode rows below) compare the output held late in p1 with
+C1/C2 times the sample's input, read 0.5 ns before p1e falls, before S3's
+turn-off kicks the pins (`doc/notes/measurement-windows.md`).
 
 The offset row takes the worse of two readings of a zero sample, both divided
 by 1 + G: the output just before p2e falls and the held output late in p1
@@ -168,7 +173,8 @@ gain row at every corner, SIGNOFF PASS.
 
 The shock rows hold the sample after a packet that takes each input to 40 mV
 from its rail (2.5 FS at 1.08 V, 3.1 FS at 1.32 V), followed by -FS. Without
-S10 that sample was 7.12 mV off at tt and 8.29 mV at fast_cold.
+S10 that sample was 7.12 mV off at tt and 8.29 mV at fast_cold, read with
+the input at the p1e crossing.
 
 Outside CI: the crossings of the ranges are in `doc/crossings.md`, the
 steady-state check of the transient benches in `doc/steady-state.md`, the
@@ -177,7 +183,8 @@ steady-state check of the transient benches in `doc/steady-state.md`, the
 and with the other sign in `doc/notes/shock-recovery.md`, and the model's
 harmonics against a short tone on the transistors in `doc/model-harmonics.md`.
 The crossings, the steady-state check and the tone were run on earlier
-versions and have not been run again with the low-power bias and S10.
+versions and have not been run again with the low-power bias and S10. The
+held errors of these records read each sample's input at the p1e crossing.
 
 ## Low-power setting
 
@@ -195,20 +202,22 @@ with the kit's `sg13g2_tiehi` cell and start from the setting's own levels,
 |---|---|---|---|---|---|---|---|
 | lp_settling (ns) | 80 max | 50.33 | 57.88 | 56.36 | 43.09 | 50.02 | lp_stage_step |
 | lp_slew_rate (V/us) | 75 min | 115.1 | 97.4 | 91.5 | 124.5 | 111.0 | lp_stage_step |
-| lp_function (mV) | 4 max | 1.23 | 1.44 | 0.36 | 1.61 | 1.78 | lp_stage_step |
+| lp_function (mV) | 4 max | 0.67 | 1.40 | 0.48 | 0.29 | 2.11 | lp_stage_step |
 | lp_supply_current (mA) | 0.42 max, tt only | 0.396 | | | | | lp_stage_step |
 | lp_dc_gain (dB) | 60 min | 70.2 | 64.9 | 70.5 | 73.7 | 65.4 | lp_ota_open |
 | lp_clamp_rest (mV) | 80 min | 192 | 161 | 308 | 210 | 117 | lp_ota_open |
 | lp_phase_margin (deg) | 60 min | 67.3 | 66.9 | 65.7 | 64.4 | 62.6 | lp_stage_loop |
 | lp_hold_phase_margin (deg) | 60 min | 71.4 | 68.2 | 66.3 | 71.1 | 64.0 | lp_stage_loop |
 | lp_cmfb_phase_margin (deg) | 60 min | 102.9 | 103.9 | 102.5 | 102.5 | 101.7 | lp_stage_loop |
-| mode_enter (mV), tt in CI | 4 max | 1.18 | 1.31 | 0.69 | 1.58 | 1.75 | mode_enter |
-| mode_leave (mV), tt in CI | 4 max | 1.21 | 1.48 | 0.59 | 1.56 | 1.81 | mode_leave |
+| mode_enter (mV), tt in CI | 4 max | 0.63 | 1.31 | 0.69 | 1.58 | 1.75 | mode_enter |
+| mode_leave (mV), tt in CI | 4 max | 0.65 | 1.48 | 0.59 | 1.56 | 1.81 | mode_leave |
 
 The mode rows hold every sample flagged valid within 4 mV of C1/C2 times its
 input, through one change with the controller's gates, each run starting from
 the stored levels of the setting it leaves. CI runs them at tt; the other four
-corners are from `make mode-corners` (`doc/notes/mode-controller.md`). The
+corners are from `make mode-corners` (`doc/notes/mode-controller.md`), whose
+runs read each sample's input at the p1e crossing (read so, the tt runs gave
+1.18 and 1.21 mV). The
 offset of the low-power setting over 30 samples is 1.05 mV sigma at 27 C and
 1.06 mV at 125 C (`make lp-offset`, `doc/notes/lp-offset.md`).
 
@@ -230,7 +239,13 @@ Makefile prints both lines. Two runs just before it, of b87781a and
 9bba0b2 (the same benches with the mode changes at a 0.1 ns step ceiling),
 took 1638 s and 1728 s wall and 162 and 166 CPU-minutes, so the wall time of
 one run moves by a few percent on this machine. The clean-clone run of the
-version before the low-power setting took 30.6 minutes.
+version before the low-power setting took 30.6 minutes. The clean-clone run
+of 1826a2c, whose figures the tables above give, ran the same simulations
+(every figure that does not compare with a sample's input came out the same)
+on a later day, with nothing else running in the machine, and printed
+`make test: 2043.702 s wall, 12733.951 s user and 68.568 s system CPU`:
+34.1 minutes and 213 CPU-minutes, 30 % more CPU for the same work, so the
+speed of the machine on the day moves these sums as well.
 
 The stage's simulations before the model and the faults came to 142
 CPU-minutes in the run of 7c5bf98, against 170 for the version before. These

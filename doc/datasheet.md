@@ -97,14 +97,14 @@ The switch table with sizes is in the README.
 Binding rows of the specification. Every stage figure is **extracted**; dc_gain
 and the OTA's own figures come from the OTA bench with the extracted OTA as
 well. All are from the `signoff run signoff/alpfold.toml` of CI on a clean
-clone of commit 7c5bf98, and each can be made again with
+clone of commit 1826a2c, and each can be made again with
 `signoff sim signoff/alpfold.toml BENCH --corner C`.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|---|
 | settling (ns) | 40 max | 25.36 | 29.72 | 26.05 | 22.03 | 24.06 | stage_step |
 | slew rate, worse edge (V/us) | 150 min | 213.9 | 178.4 | 181.5 | 231.7 | 200.5 | stage_step |
-| held error of a full-scale step (mV) | 4 max | 0.79 | 1.20 | 1.25 | 1.43 | 1.80 | stage_step |
+| held error of a full-scale step (mV) | 4 max | 0.55 | 1.25 | 0.93 | 0.43 | 2.05 | stage_step |
 | supply current (mA) | 1.3 max at tt | 0.761 | 0.753 | 0.744 | 0.774 | 0.798 | stage_step |
 | open-loop DC gain (dB) | 60 min | 68.1 | 63.5 | 67.7 | 71.4 | 65.0 | ota_open |
 | phase margin, amplification (deg) | 60 min | 67.9 | 67.9 | 64.1 | 65.0 | 64.1 | stage_loop |
@@ -112,6 +112,10 @@ clone of commit 7c5bf98, and each can be made again with
 | phase margin, common mode (deg) | 60 min | 104.5 | 105.3 | 104.6 | 104.3 | 104.9 | stage_loop |
 | start-up (us) | 3 max | 1.00 | 1.20 | 1.50 | 1.20 | 2.00 | stage_startup |
 | clock gap (ns), schematic | 0.3 min | 0.636 | 1.105 | 0.928 | 0.369 | 0.484 | clkgen |
+
+The held error compares the output held late in p1 with C1/C2 times the
+sample's input, read 0.5 ns before p1e falls, before S3's turn-off kicks the
+pins.
 
 Over mismatch, 30 fixed-seed samples, the offset referred to the OTA input is
 the worse of two readings of a zero sample (the output just before p2e falls,
@@ -130,16 +134,19 @@ has not been made again.
 
 With a 1.5 FS packet, the 12-sample pattern of stage_sequence held every
 counted sample within 1.02 mV at tt, 1.74 mV at slow_hot and 1.59 mV at
-fast_cold against 4 mV (extracted). Its packet now drives each input to 40 mV
-from its rail. Without S10 that left the next sample 7.12 mV off at tt, and
-with it (extracted):
+fast_cold against 4 mV (extracted, outside CI, with each sample's input read
+at the p1e crossing). Its packet now drives each input to 40 mV from its
+rail. Without S10 that left the next sample 7.12 mV off at tt (read the same
+way), and with it (extracted):
 
 | bench | tt | slow_hot | fast_cold | limit |
 |---|---|---|---|---|
-| stage_sequence, worst counted sample | 1.85 mV | | | 4 mV |
-| stage_shock, worse of the two samples after the packet | 1.85 mV | 1.83 mV | 2.56 mV | 4 mV |
+| stage_sequence, worst counted sample | 1.60 mV | | | 4 mV |
+| stage_shock, worse of the two samples after the packet | | 1.88 mV | 1.57 mV | 4 mV |
 
 Both come from the same CI run, and from `signoff sim signoff/alpfold.toml BENCH --corner C`.
+stage_shock at tt, outside CI with the input read at the p1e crossing, gave
+1.85 mV (`notes/shock-recovery.md`).
 
 ![offset spread](offset_spread.png)
 
@@ -161,7 +168,7 @@ folding of wideband noise by the sampling are not in it. The stretch limit is
 
 The step plot shows the transistor stage (extracted) and the model from the
 same model bench run, and the loop gain is from `stage_loop` at tt, both in
-the CI run of commit 7c5bf98, as is the offset plot above.
+the CI run of commit 1826a2c, as is the offset plot above.
 
 ![loop gain](loop_gain.png)
 
@@ -233,7 +240,7 @@ through R_SOURCE + R_S1(level), and the sample is taken when p1e falls.
 The model bench (`model` in `signoff/alpfold.toml`, a command bench that lists
 the OTA as its cell) runs the block decks at the corner with the extracted OTA
 and writes the parameters. The figures below are from its run at tt in the
-`signoff run signoff/alpfold.toml` of CI on a clean clone of commit 7c5bf98;
+`signoff run signoff/alpfold.toml` of CI on a clean clone of commit 1826a2c;
 `make model` runs the same bench alone (`signoff sim signoff/alpfold.toml
 model --corner tt`).
 

@@ -139,7 +139,10 @@ extracted) gave:
 
 Every sample flagged valid is within 4 mV at the four corners, with 2 valid
 samples before and after each change and 8 blanked. The tt figures of this
-version come from CI (the README). These runs stepped at most 0.1 ns.
+version come from CI (the README). These runs stepped at most 0.1 ns, and
+every held error in this note reads each sample's input at the p1e crossing,
+in S3's turn-off kick (`measurement-windows.md`); CI now reads it 0.5 ns
+earlier.
 The benches now step at most 0.2 ns, which moved the tt figures by 3 uV
 and 2 uV (`ci-time.md`); the four corners were not run again.
 

@@ -79,6 +79,11 @@ in from the top, away from the input pair (`layout.md`).
 
 ## Results
 
+The held errors in this note read each sample's input at the p1e crossing,
+in S3's turn-off kick (`measurement-windows.md`). Read 0.5 ns earlier, the
+CI run of 1826a2c gives shock_function 1.88 mV at slow_hot and 1.57 mV at
+fast_cold, and function_typical 1.60 mV at tt.
+
 Sample after the packet, drawn and extracted OTA with M19, from `signoff sim
 signoff/alpfold.toml stage_shock --corner C [--at vdd=V]`:
 
