@@ -539,8 +539,9 @@ column are from the built switch, drawn and extracted OTA.
      - stage_shock: fast_hot at 1.08 V 2.31 mV, slow_cold at 1.32 V
        1.68 mV, the packet of the other sign 1.91 mV at tt and 2.64 mV at
        fast_cold, each from a scratch copy or ``--at vdd``, the input read
-       at the p1e crossing (``doc/notes/shock-recovery.md``). The low-power setting was not run,
-       because stage_shock is timed for the 10 MHz clock.
+       at the p1e crossing (``doc/notes/shock-recovery.md``). The low-power
+       setting was not run, because stage_shock is timed for the 10 MHz
+       clock.
    * - S4
      - The plan's offset seeds were said to be at 27 C only while the table
        had 125 C columns.

@@ -241,7 +241,8 @@ took 1638 s and 1728 s wall and 162 and 166 CPU-minutes, so the wall time of
 one run moves by a few percent on this machine. The clean-clone run of the
 version before the low-power setting took 30.6 minutes. The clean-clone run
 of 1826a2c, whose figures the tables above give, ran the same simulations
-(every figure that does not compare with a sample's input came out the same)
+(every figure that does not compare with a sample's input came out the same
+to the digits of the tables)
 on a later day, with nothing else running in the machine, and printed
 `make test: 2043.702 s wall, 12733.951 s user and 68.568 s system CPU`:
 34.1 minutes and 213 CPU-minutes, 30 % more CPU for the same work, so the

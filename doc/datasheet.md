@@ -134,8 +134,8 @@ has not been made again.
 
 With a 1.5 FS packet, the 12-sample pattern of stage_sequence held every
 counted sample within 1.02 mV at tt, 1.74 mV at slow_hot and 1.59 mV at
-fast_cold against 4 mV (extracted, outside CI, with each sample's input read
-at the p1e crossing). Its packet now drives each input to 40 mV from its
+fast_cold against 4 mV (extracted, on an earlier version, with each sample's
+input read at the p1e crossing). Its packet now drives each input to 40 mV from its
 rail. Without S10 that left the next sample 7.12 mV off at tt (read the same
 way), and with it (extracted):
 

@@ -63,8 +63,9 @@ mode_leave:
 
 The figures move by 3 uV and 2 uV, and the runs take 27 % less, so both
 now step at most 0.2 ns. These held errors read each sample's input at the
-p1e crossing (`measurement-windows.md`). They are the longest runs after the start-up runs
-and start late in the stage's runs, so this shortens CI's wall time too.
+p1e crossing (`measurement-windows.md`). They are the longest runs after
+the start-up runs and start late in the stage's runs, so this shortens CI's
+wall time too.
 The four other corners in `doc/notes/mode-controller.md` were run at 0.1 ns
 and were not run again.
 

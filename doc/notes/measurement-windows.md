@@ -1,6 +1,7 @@
 # Reading times in the stage measurements
 
-Three readings in `benches/measure.py` are placed clear of a switch's kick.
+Three readings in `benches/measure.py` are placed where no switch edge
+disturbs them.
 
 - The held output was read 0.5 ns before the next p2 rise. With the second p0
   pulse, that instant lies in the gap after p1 has opened, where no loop holds
